@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+# ============================================================================
+# post.py          Figures of the typical, quadrature and pushing decks
+# ============================================================================
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from todiv import MeasureError, WaveformError, measure  # noqa: E402
+from todiv.bench import corner_vdd, environment, figure, note, read_record  # noqa: E402
+
+T_PD = 0.2e-9
+
+
+# ----------------------------------------------------------------------------
+# Division at 2.45 GHz
+# ----------------------------------------------------------------------------
+def divided(folder):
+    record = read_record(folder / "wave.txt")
+    try:
+        division = measure.judge(record.t, record.vin, record.vi, record.vq, T_PD)
+    except MeasureError as error:
+        note(f"division not measurable: {error}")
+        return record, None
+    note(f"divides {division.divides}, wake {division.wake_s * 1e9:.2f} ns, "
+         f"f_out {division.f_out_hz / 1e6:.2f} MHz, swing I {division.swing_i_v * 1e3:.0f} mV, "
+         f"Q {division.swing_q_v * 1e3:.0f} mV, drift {division.drift_deg:.2f} deg")
+    return record, division
+
+
+def static_ratio(record):
+    # A ring that never toggles has no output period in the run, so the ratio
+    # is printed as its lower bound: input periods over the whole run.
+    rises = measure.crossings(record.t, record.vi, t_from=T_PD)
+    f_in = measure.frequency(record.t, record.vin, t_from=T_PD)
+    if rises.size >= 2:
+        f_out = (rises.size - 1) / (rises[-1] - rises[0])
+        note(f"only {rises.size} I edges after pd falls, ratio from all of them")
+        return f_in / f_out
+    note(f"{rises.size} I edges after pd falls: the ratio is at least the "
+         f"input periods in the run")
+    return f_in * (record.t[-1] - T_PD)
+
+
+def typical(folder):
+    record, division = divided(folder)
+    ratio = division.ratio if division else static_ratio(record)
+    figure("ratio", ratio)
+
+    if record.idd is None:
+        raise MeasureError("the supply current i(vdd) was not saved")
+    window = record.t >= record.t[-1] - 10e-9
+    figure("power_mw", float(np.mean(record.idd[window])) * corner_vdd() * 1e3)
+
+
+def quadrature(folder):
+    _, division = divided(folder)
+    if division is None or not np.isfinite(division.error_deg):
+        raise MeasureError("no quadrature error: the outputs do not toggle in quadrature")
+    figure("error_deg", division.error_deg)
+
+
+# ----------------------------------------------------------------------------
+# Pushing of the quiet ring
+# ----------------------------------------------------------------------------
+def pushing(folder):
+    frequencies = {}
+    for step in ("low", "mid", "high"):
+        record = read_record(folder / f"wave_{step}.txt")
+        frequencies[step] = measure.frequency(record.t, record.vi, t_from=20e-9)
+        note(f"vdd {step}: free-running {frequencies[step] / 1e6:.2f} MHz")
+    middle = frequencies["mid"]
+    down = abs(middle - frequencies["low"]) / middle * 100
+    up = abs(frequencies["high"] - middle) / middle * 100
+    figure("pushing_pct", max(down, up))
+    figure("free_mhz", middle / 1e6)
+
+
+BENCHES = {"typical": typical, "quadrature": quadrature, "pushing": pushing}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    arguments = parser.parse_args()
+    try:
+        BENCHES[arguments.bench](Path(environment("SIGNOFF_DIR")))
+    except (MeasureError, WaveformError) as error:
+        print(f"post {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

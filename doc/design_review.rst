@@ -1,0 +1,122 @@
+.. ============================================================================
+.. design_review.rst          Review findings and the runs that cover them
+.. ============================================================================
+
+==========================
+Todiv design review record
+==========================
+
+1. Findings on the architecture
+===============================
+
+The architecture was reviewed before any circuit was drawn. Every finding below came
+with a failing case worked through by hand. The table gives that case, its
+severity, the change made, and the test or run that covers it now. Where the
+covering run belongs to a later stage, the table names the open item of
+``signoff/pending`` that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - At ss_hot the load conductance falls to about 0.65 of tt and code 7
+       centres near 1.94 GHz, so no code divides 2.3 GHz (b = 6 span
+       centred below the corner spread).
+     - Serious
+     - b = 5, chosen from the quiet sweep (design notes, section 3). The
+       node capacitance is inverted NMOS gates, not MIM, so the capacitor
+       corner does not add to the device spread.
+     - band bench at all five corners (divide_corners, wake); ``make sweep``
+       and ``make coverage``
+   * - R2
+     - An AC-coupled clock on a biased tail gate drew 0.5 to 0.6 mA peaks
+       through a load that passes 0.17 mA in triode, so the read side
+       collapsed and the supply current rose 2.8 times.
+     - Serious
+     - The two latches of a pair share one mirrored tail that a clock pair
+       steers (todiv_core), so the read current is the tail current.
+     - typical bench (power), band bench (swing at every corner)
+   * - R3
+     - A 40 ns run cannot confirm a wake later than about 26 ns at 2.3 GHz,
+       and a run that never locks could print a wake of 0.
+     - Serious
+     - Every wake run lasts 52 ns after pd falls. A run that never divides
+       prints its run length as the wake time.
+     - ``test_late_lock_reports_wake``, ``test_wandering_phase_never_locks``;
+       wake row at every corner
+   * - R4
+     - With 16.7% code steps and a 30 to 35% locking range a band edge can
+       sit at 0.8 of the half range, where lock-in takes up to 31 ns.
+     - Serious
+     - The search takes the code whose free-running frequency is nearest the
+       band target, then its neighbour if one input fails. The target was
+       moved from 611 MHz to 925 MHz (design notes, section 2).
+     - band bench (prints the code, its free-running frequency and every
+       run); wake row
+   * - R5
+     - The model fault (bank bit 2 sized as 2 units) moves the model and the
+       transistors together, so model_agreement cannot see it.
+     - Serious
+     - The fault is aimed at divide_typical and the model bench prints its
+       code-4 edges.
+     - Later stage, open item ``fault_model``
+   * - R6
+     - A ring free-running within 3 MHz of a quarter rate passes a period
+       and ratio test.
+     - Minor
+     - The I phase at every fourth input edge must drift less than 5 degrees
+       over the judged periods.
+     - ``test_ring_off_quarter_rate_does_not_divide``
+   * - R7
+     - One ring crossing in the 2 by 2 placement loads latch 4 with about
+       1 fF more, which is 0.4 to 0.55 degrees of quadrature error.
+     - Minor
+     - A matched double crossing on the latch 2 to 3 link, output nets equal
+       within 0.5 fF.
+     - Later stage, open item ``core_layout``
+   * - R8
+     - Four identical real-number latches starting at zero stay at zero, and
+       the model judged lock over another window.
+     - Minor
+     - The model starts from the benches' seeded perturbation and uses the
+       same Python judge.
+     - Later stage, open items ``model`` and ``todiv:spec:model_agreement``
+   * - R9
+     - Biased dummy pairs and clock rectification put the supply near
+       3.6 mA against a 2.4 mA budget.
+     - Minor
+     - Steered tails, and dummies of one 10 uA mirror unit each.
+     - power row (typical bench)
+   * - R10
+     - A trial 11 MHz past a lock edge slips once in about 20 ns, which a
+       20 ns window misses.
+     - Minor
+     - Lock trials start with the bias settled and judge 60 output periods.
+       The search prints its resolution.
+     - lockrange bench
+
+2. Cases from the second review
+===============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - With b = 3 the step from code 0 to code 1 is 33%, so a part between
+       the corners (a load factor of 1.94) can leave 2.3 to 2.6 GHz between
+       two code windows.
+     - Serious
+     - RESULT_C1
+     - COVER_C1

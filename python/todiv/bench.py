@@ -1,0 +1,154 @@
+# ============================================================================
+# bench.py          Whole-IP deck writer and runner for benches
+# ============================================================================
+import os
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import wave
+from .errors import MeasureError
+
+ROOT = Path(__file__).resolve().parents[2]
+
+SAVED = ["v(vinp)", "v(vinn)", "v(outip)", "v(outin)", "v(outqp)", "v(outqn)"]
+
+
+# ----------------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------------
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def corner_vdd():
+    try:
+        return float(environment("SIGNOFF_VDD"))
+    except ValueError as error:
+        raise MeasureError(f"SIGNOFF_VDD is not a number: {error}") from None
+
+
+def figure(name, value, digits=5):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def note(text):
+    print(f"# {text}", flush=True)
+
+
+# ----------------------------------------------------------------------------
+# Waveforms
+# ----------------------------------------------------------------------------
+@dataclass
+class Record:
+    t: object
+    vin: object
+    vi: object
+    vq: object
+    idd: object = None
+
+
+def read_record(path):
+    data = wave.load(path)
+    for name in SAVED:
+        if name not in data:
+            raise MeasureError(f"{path}: column {name} is missing")
+    record = Record(
+        t=data["time"],
+        vin=data["v(vinp)"] - data["v(vinn)"],
+        vi=data["v(outip)"] - data["v(outin)"],
+        vq=data["v(outqp)"] - data["v(outqn)"],
+    )
+    for name in ("i(vdd)", "vdd#branch"):
+        if name in data:
+            record.idd = -data[name]
+    return record
+
+
+# ----------------------------------------------------------------------------
+# Command-bench decks
+# ----------------------------------------------------------------------------
+@dataclass
+class Run:
+    name: str
+    tstop: float
+    fin: float = 2.45e9
+    vin_pp: float = 0.4
+    tin: float = 0.0
+    tpd: float = 0.2e-9
+    codes: list = field(default_factory=lambda: [(0.0, 4)])
+    tstep: float = 5e-12
+
+
+def _pin(times_codes, bit, vdd, edge=50e-12):
+    points = []
+    for index, (start, code) in enumerate(times_codes):
+        level = vdd if (code >> bit) & 1 else 0.0
+        if index == 0:
+            points.append((0.0, level))
+        else:
+            points.append((start, points[-1][1]))
+            points.append((start + edge, level))
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def write_deck(folder, run, vdd):
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    folder = Path(folder)
+    deck = folder / f"{run.name}.sp"
+    data = folder / f"{run.name}.txt"
+    edge = 50e-12
+    lines = [
+        f"* {run.name}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'spice' / 'todiv.spice'}",
+        f".include {ROOT / 'benches' / 'harness.spice'}",
+        "Vdd  vdd  0 {vdd}",
+        "Vddl vddl 0 {vdd}",
+        "Vddr vddr 0 {vdd}",
+        f"Vpd  pdsrc 0 pwl(0 {{vdd}} {run.tpd:.6g} {{vdd}} {run.tpd + edge:.6g} 0)",
+    ]
+    for bit in (2, 1, 0):
+        lines.append(f"Vb{bit}  b{bit}src 0 {_pin(run.codes, bit, vdd)}")
+    lines += [
+        "Xh vdd vddl vddr 0 pdsrc b2src b1src b0src vinp vinn outip outin outqp outqn todiv_harness"
+        f" fin={run.fin:.9g} vin_pp={run.vin_pp:.6g} tin={run.tin:.6g}",
+        ".save " + " ".join(SAVED),
+        f".tran {run.tstep:.6g} {run.tstop:.6g}",
+        ".control",
+        "option num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data} " + " ".join(SAVED),
+        ".endc",
+        ".end",
+    ]
+    deck.write_text("\n".join(lines) + "\n")
+    return deck, data
+
+
+def simulate(folder, run, vdd):
+    deck, data = write_deck(folder, run, vdd)
+    if data.exists():
+        data.unlink()
+    log = deck.with_suffix(".log")
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", str(deck)], stdout=out,
+                                stderr=subprocess.STDOUT, cwd=folder)
+    if status.returncode != 0:
+        raise MeasureError(f"ngspice failed on {deck}, see {log}")
+    if not data.exists():
+        raise MeasureError(f"ngspice wrote no waveform for {deck}, see {log}")
+    return read_record(data)
+
+
+def simulate_all(folder, runs, vdd, workers=3):
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda run: simulate(folder, run, vdd), runs))
