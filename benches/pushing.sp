@@ -22,7 +22,7 @@ Vb0 b0src 0 0
 Xh vdd vddl vddr 0 pdsrc b2src b1src b0src vinp vinn outip outin outqp outqn todiv_harness fin=2.45e9 vin_pp=0
 
 .save v(vinp) v(vinn) v(outip) v(outin) v(outqp) v(outqn)
-.tran 5p 40n
+.tran 10p 40n
 
 .control
 option num_threads=1

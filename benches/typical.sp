@@ -19,7 +19,7 @@ Vb0 b0src 0 0
 Xh vdd vddl vddr 0 pdsrc b2src b1src b0src vinp vinn outip outin outqp outqn todiv_harness fin=2.45e9
 
 .save v(vinp) v(vinn) v(outip) v(outin) v(outqp) v(outqn) i(vdd)
-.tran 5p 52.2n
+.tran 10p 52.2n
 
 .control
 option num_threads=1

@@ -81,7 +81,7 @@ class Run:
     tin: float = 0.0
     tpd: float = 0.2e-9
     codes: list = field(default_factory=lambda: [(0.0, 4)])
-    tstep: float = 5e-12
+    tstep: float = 10e-12
 
 
 def _pin(times_codes, bit, vdd, edge=50e-12):
