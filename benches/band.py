@@ -10,8 +10,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from todiv import MeasureError, WaveformError, measure  # noqa: E402
-from todiv.bench import Run, corner_vdd, environment, figure, note, simulate, simulate_all  # noqa: E402
+from todiv import MeasureError, measure  # noqa: E402
+from todiv.bench import Run, corner_vdd, environment, figure, guarded, note, simulate, simulate_all  # noqa: E402
 
 # The quiet ring shares each tail between two latches, while under the clock
 # the reading latch takes all of it and runs slower. A code that free-runs
@@ -82,42 +82,40 @@ def score(results):
     return (dividing, -max(wake for _, wake in results))
 
 
+def search(quiet):
+    folder = Path(environment("SIGNOFF_DIR"))
+    vdd = corner_vdd()
+    vin_pp = float(os.environ.get("SIGNOFF_VIN_PP", "0.4"))
+    free = quiet_sweep(folder, vdd)
+    if quiet:
+        for code in range(8):
+            if code not in free:
+                raise MeasureError(f"code {code} did not free-run")
+            figure(f"free_mhz_code{code}", free[code] / 1e6)
+        return
+
+    ranked = ranked_codes(free)
+    best = None
+    for code in ranked[:2]:
+        results = divide(folder, vdd, code, vin_pp)
+        if best is None or score(results) > score(best[1]):
+            best = (code, results)
+        if all(swing > 0 for swing, _ in results):
+            break
+        note(f"code {code} failed at least one input, trying its neighbour")
+
+    code, results = best
+    figure("swing_mv", measure.worst([swing for swing, _ in results], "min") * 1e3)
+    figure("wake_ns", measure.worst([wake for _, wake in results], "max") * 1e9)
+    figure("code", code)
+    figure("free_mhz", free[code] / 1e6)
+
+
 def main():
     parser = argparse.ArgumentParser(description="band-code search at one corner")
     parser.add_argument("--quiet", action="store_true", help="quiet sweep only")
     arguments = parser.parse_args()
-
-    try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        vdd = corner_vdd()
-        vin_pp = float(os.environ.get("SIGNOFF_VIN_PP", "0.4"))
-        free = quiet_sweep(folder, vdd)
-        if arguments.quiet:
-            for code in range(8):
-                if code not in free:
-                    raise MeasureError(f"code {code} did not free-run")
-                figure(f"free_mhz_code{code}", free[code] / 1e6)
-            return 0
-
-        ranked = ranked_codes(free)
-        best = None
-        for code in ranked[:2]:
-            results = divide(folder, vdd, code, vin_pp)
-            if best is None or score(results) > score(best[1]):
-                best = (code, results)
-            if all(swing > 0 for swing, _ in results):
-                break
-            note(f"code {code} failed at least one input, trying its neighbour")
-
-        code, results = best
-        figure("swing_mv", measure.worst([swing for swing, _ in results], "min") * 1e3)
-        figure("wake_ns", measure.worst([wake for _, wake in results], "max") * 1e9)
-        figure("code", code)
-        figure("free_mhz", free[code] / 1e6)
-    except (MeasureError, WaveformError) as error:
-        print(f"band: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return guarded("band", search, arguments.quiet)
 
 
 if __name__ == "__main__":

@@ -7,8 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from todiv import MeasureError, WaveformError, measure  # noqa: E402
-from todiv.bench import Run, corner_vdd, environment, figure, note, simulate_all  # noqa: E402
+from todiv import MeasureError, measure  # noqa: E402
+from todiv.bench import Run, corner_vdd, environment, figure, guarded, note, simulate_all  # noqa: E402
 
 CODE      = 4
 T_PD      = 0.2e-9
@@ -42,50 +42,49 @@ def locked(ghz, record):
     return division.divides
 
 
+def search():
+    folder = Path(environment("SIGNOFF_DIR"))
+    vdd = corner_vdd()
+
+    # Each edge is bracketed by a dividing and a failing frequency, and
+    # every round tries POINTS frequencies inside both brackets at once.
+    lower = list(LOWER_GHZ)
+    upper = list(UPPER_GHZ)
+    for round_index in range(ROUNDS):
+        trials = []
+        for bracket in (lower, upper):
+            span = bracket[1] - bracket[0]
+            trials += [bracket[0] + span * (k + 1) / (POINTS + 1) for k in range(POINTS)]
+        if round_index == 0:
+            trials.append(LOWER_GHZ[1])
+        records = simulate_all(folder, [trial_run(ghz) for ghz in trials], vdd, workers=2 * POINTS)
+        verdict = {ghz: locked(ghz, record) for ghz, record in zip(trials, records)}
+        if round_index == 0 and not verdict[LOWER_GHZ[1]]:
+            raise MeasureError(f"code {CODE} does not divide {LOWER_GHZ[1]} GHz, "
+                               "so neither edge can be bracketed")
+
+        inside = [ghz for ghz in trials[:POINTS] if verdict[ghz]]
+        outside = [ghz for ghz in trials[:POINTS] if not verdict[ghz]]
+        lower = [max([lower[0]] + [g for g in outside if g < min(inside + [lower[1]])]),
+                 min(inside + [lower[1]])]
+        inside = [ghz for ghz in trials[POINTS:2 * POINTS] if verdict[ghz]]
+        outside = [ghz for ghz in trials[POINTS:2 * POINTS] if not verdict[ghz]]
+        upper = [max(inside + [upper[0]]),
+                 min([upper[1]] + [g for g in outside if g > max(inside + [upper[0]])])]
+        note(f"round {round_index + 1}: lower edge in {lower[0]:.4f} to {lower[1]:.4f} GHz, "
+             f"upper edge in {upper[0]:.4f} to {upper[1]:.4f} GHz")
+
+    f_low = lower[1]
+    f_high = upper[0]
+    centre = (f_low + f_high) / 2
+    figure("range_pct", (f_high - f_low) / centre * 100)
+    figure("f_low_ghz", f_low)
+    figure("f_high_ghz", f_high)
+    figure("resolution_pct", max(lower[1] - lower[0], upper[1] - upper[0]) / centre * 100)
+
+
 def main():
-    try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        vdd = corner_vdd()
-
-        # Each edge is bracketed by a dividing and a failing frequency, and
-        # every round tries POINTS frequencies inside both brackets at once.
-        lower = list(LOWER_GHZ)
-        upper = list(UPPER_GHZ)
-        for round_index in range(ROUNDS):
-            trials = []
-            for bracket in (lower, upper):
-                span = bracket[1] - bracket[0]
-                trials += [bracket[0] + span * (k + 1) / (POINTS + 1) for k in range(POINTS)]
-            if round_index == 0:
-                trials.append(LOWER_GHZ[1])
-            records = simulate_all(folder, [trial_run(ghz) for ghz in trials], vdd, workers=2 * POINTS)
-            verdict = {ghz: locked(ghz, record) for ghz, record in zip(trials, records)}
-            if round_index == 0 and not verdict[LOWER_GHZ[1]]:
-                raise MeasureError(f"code {CODE} does not divide {LOWER_GHZ[1]} GHz, "
-                                   "so neither edge can be bracketed")
-
-            inside = [ghz for ghz in trials[:POINTS] if verdict[ghz]]
-            outside = [ghz for ghz in trials[:POINTS] if not verdict[ghz]]
-            lower = [max([lower[0]] + [g for g in outside if g < min(inside + [lower[1]])]),
-                     min(inside + [lower[1]])]
-            inside = [ghz for ghz in trials[POINTS:2 * POINTS] if verdict[ghz]]
-            outside = [ghz for ghz in trials[POINTS:2 * POINTS] if not verdict[ghz]]
-            upper = [max(inside + [upper[0]]),
-                     min([upper[1]] + [g for g in outside if g > max(inside + [upper[0]])])]
-            note(f"round {round_index + 1}: lower edge in {lower[0]:.4f} to {lower[1]:.4f} GHz, "
-                 f"upper edge in {upper[0]:.4f} to {upper[1]:.4f} GHz")
-
-        f_low = lower[1]
-        f_high = upper[0]
-        centre = (f_low + f_high) / 2
-        figure("range_pct", (f_high - f_low) / centre * 100)
-        figure("f_low_ghz", f_low)
-        figure("f_high_ghz", f_high)
-        figure("resolution_pct", max(lower[1] - lower[0], upper[1] - upper[0]) / centre * 100)
-    except (MeasureError, WaveformError) as error:
-        print(f"lockrange: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return guarded("lockrange", search)
 
 
 if __name__ == "__main__":

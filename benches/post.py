@@ -10,8 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from todiv import MeasureError, WaveformError, measure  # noqa: E402
-from todiv.bench import corner_vdd, environment, figure, note, read_record  # noqa: E402
+from todiv import MeasureError, measure  # noqa: E402
+from todiv.bench import corner_vdd, environment, figure, guarded, note, read_record  # noqa: E402
 
 T_PD = 0.2e-9
 
@@ -84,15 +84,11 @@ BENCHES = {"typical": typical, "quadrature": quadrature, "pushing": pushing}
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="figures of a Todiv deck bench")
     parser.add_argument("bench", choices=sorted(BENCHES))
     arguments = parser.parse_args()
-    try:
-        BENCHES[arguments.bench](Path(environment("SIGNOFF_DIR")))
-    except (MeasureError, WaveformError) as error:
-        print(f"post {arguments.bench}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    bench = BENCHES[arguments.bench]
+    return guarded(f"post {arguments.bench}", lambda: bench(Path(environment("SIGNOFF_DIR"))))
 
 
 if __name__ == "__main__":

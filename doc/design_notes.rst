@@ -54,14 +54,65 @@ b was set from the quiet sweep of all eight codes at the two corners that
 bound the spread (``make sweep``). The table below gives the free-running
 frequency of each code in MHz.
 
-SWEEP_TABLE
+=======  ===  ===  ===  ====  ====  ====  ====  ====
+Corner   0    1    2    3     4     5     6     7
+=======  ===  ===  ===  ====  ====  ====  ====  ====
+ss_hot   310  326  375  548   657   739   813   877
+ff_cold  679  846  983  1105  1213  1315  1409  1502
+=======  ===  ===  ===  ====  ====  ====  ====  ====
 
-b = 5 puts the target inside the code span at both corners, with code 7 as
-the top of the span at ss_hot and code 1 or 2 in use at ff_cold. Adjacent
-codes are 9 to 15% apart near the target, well inside the locking range of
-the code in use (section 7).
+The figures come from the quiet bench at commit e0357ce, run with the
+commands of ``make coverage`` (section 4). The low codes at ss_hot sit near
+300 MHz because the ring saturates there, and no corner uses them.
 
-4. Node capacitance
+b = 5 puts the target of 925 MHz inside the code span at both corners, with
+code 7 at the top of the span at ss_hot and code 2 in use at ff_cold.
+Adjacent codes are 8 to 16% apart near the target, well inside the locking
+range of the code in use (section 8). The architecture's starting value of
+b = 3 steps 33% from code 0 to code 1, which is the case of section 4.
+
+4. Coverage between the corners
+===============================
+
+With b = 3 and a locking range of 40%, a part between the corners can leave
+2.3 to 2.6 GHz between two code windows, although each corner divides. The
+sweep below checks the built design for that hole. It runs the quiet bench
+with ss and ff models at three supplies and three temperatures, and gives
+the code nearest the band target of 925 MHz at each point, its free-running
+frequency and its distance from the target.
+
+=======  =======  ========  ====  ==========  ===========
+Process  vdd (V)  Temp (C)  Code  Free (MHz)  From target
+=======  =======  ========  ====  ==========  ===========
+ff       1.62     -40       6     951         +2.8%
+ff       1.62     27        5     908         -1.8%
+ff       1.62     85        5     928         +0.3%
+ff       1.80     -40       3     923         -0.2%
+ff       1.80     27        3     920         -0.6%
+ff       1.80     85        3     916         -1.0%
+ff       1.98     -40       2     983         +6.3%
+ff       1.98     27        2     951         +2.8%
+ff       1.98     85        2     930         +0.5%
+ss       1.62     -40       7     811         -12.3%
+ss       1.62     27        7     858         -7.3%
+ss       1.62     85        7     877         -5.2%
+ss       1.80     -40       5     939         +1.5%
+ss       1.80     27        5     919         -0.7%
+ss       1.80     85        5     907         -2.0%
+ss       1.98     -40       3     938         +1.5%
+ss       1.98     27        3     891         -3.6%
+ss       1.98     85        4     952         +2.9%
+=======  =======  ========  ====  ==========  ===========
+
+The run used the commands of ``make coverage`` at commit e0357ce, split over
+six copies of the tree. Every point has a code within 12.3% of the target,
+and the farthest point is the ss_cold corner itself, where the band bench
+divides 2.30, 2.45 and 2.60 GHz on code 7 with a wake of 10.0 ns (section
+8). Code 4 at tt locks from 1.28 to 3.85 GHz, so a code within 12% of the
+target holds the band with wide margin. No hole was found, and the design
+needs no change for this case.
+
+5. Node capacitance
 ===================
 
 **Failure.** A MIM capacitor on each latch output widened the corner spread
@@ -73,7 +124,7 @@ slow corner got both the weak load and the larger capacitor.
 **Fix.** Each output carries an inverted NMOS gate (5 um by 1 um) instead.
 Its capacitance follows the oxide and does not add the MIM corner.
 
-5. Tail mirror
+6. Tail mirror
 ==============
 
 **Failure.** A plain diode reference left the 0.15 um tails about 30% below
@@ -86,7 +137,7 @@ their mirror ratio.
 device on vck, so its drain sits at the tail level. The ring tails carry
 0.46 to 0.50 mA over the corners.
 
-6. Output buffer and quadrature
+7. Output buffer and quadrature
 ===============================
 
 **Failure.** With a placeholder output buffer whose load time constant was
@@ -100,12 +151,49 @@ directly into delay between I and Q.
 near 1 GHz, and the input pair is 12 um wide. The ring alone, with a matched
 reference, gave a mean plus three sigma of 1.2 degrees over 12 samples.
 
-7. Figures of the first cut
+8. Figures of the first cut
 ===========================
 
-FIGURES
+The table below gives every row of the whole ``signoff run
+signoff/todiv.toml`` at commit e0357ce, which ended SIGNOFF OPEN with only
+model_agreement open. All figures come from the schematic.
 
-8. Simulation time
+==================  ==============  =====================  ==============
+Row                 Limit           Worst (where)          Other corners
+==================  ==============  =====================  ==============
+divide_typical      3.99 to 4.01    4.0000 (tt)
+divide_corners      300 mV min      671 mV (ss_cold)       702 to 885 mV
+wake                30 ns max       10.2 ns (ss_hot)       8.8 to 10.0 ns
+lock_range          25% min         101.9% (tt)
+quadrature          +/-4 deg        -2.79 / +2.74 deg
+supply_pushing      12% max         11.1% (tt)
+power               10 mW max       6.45 mW (tt)
+powerdown_current   2 uA max        0.0046 uA (ff_hot)
+small_input         300 mV min      665 mV (ss_cold)       688 to 873 mV
+==================  ==============  =====================  ==============
+
+The quadrature figure is the mean minus and plus three sigma of 30 mismatch
+samples. small_input is a stretch row. The band search chose code 4 at tt,
+code 7 at both ss corners and code 2 at both ff corners.
+
+Supply pushing meets its limit with less margin than the 8% target. The
+quiet ring on code 4 ran at 825, 928 and 1014 MHz at 1.7, 1.8 and 1.9 V, so
+the step from 1.7 to 1.8 V is the larger one (11.1% against 9.2%). The
+cause of the difference between the two steps was not analysed. An LVT bank
+or a poly share in the base would lower the load's supply sensitivity, and
+neither was simulated.
+
+9. Simulation time
 ==================
 
-CPU_TIMES
+One ngspice run of the typical deck, 52.2 ns of the whole IP with its loads
+at a 10 ps step, took 29.8 s of CPU time on one core of an idle machine
+(``ngspice -b`` on the deck of the run of section 8, timed with
+``/usr/bin/time``). The same deck at a 5 ps step took 41.6 s with the machine
+partly loaded and gave the same ratio, wake, swing and quadrature error to
+within 0.0001 degrees, so every transient runs at 10 ps.
+
+The whole ``signoff run signoff/todiv.toml`` of section 8 took 17 min 29 s
+of wall time and 114 min of CPU time on 8 cores. The lockrange bench alone
+took 11 min 14 s of wall time in an earlier ``signoff sim`` run at a 5 ps
+step.

@@ -91,7 +91,8 @@ covering run belongs to a later stage, the table names the open item of
      - Biased dummy pairs and clock rectification put the supply near
        3.6 mA against a 2.4 mA budget.
      - Minor
-     - Steered tails, and dummies of one 10 uA mirror unit each.
+     - Steered tails, and dummy loads that draw 6.6 uA each at tt (7.1 uA
+       at most).
      - power row (typical bench)
    * - R10
      - A trial 11 MHz past a lock edge slips once in about 20 ns, which a
@@ -118,5 +119,9 @@ covering run belongs to a later stage, the table names the open item of
        the corners (a load factor of 1.94) can leave 2.3 to 2.6 GHz between
        two code windows.
      - Serious
-     - RESULT_C1
-     - COVER_C1
+     - Already handled by the built design. b = 5 steps 8 to 16% between
+       codes near the band target, and code 4 at tt locks over about 100%
+       of its centre. A sweep of all eight codes at ss and ff over three
+       supplies and three temperatures found a code within 12.3% of the
+       target at every point (design notes, section 4).
+     - ``make coverage``; band bench at all five corners

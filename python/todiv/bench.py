@@ -3,12 +3,13 @@
 # ============================================================================
 import os
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import wave
-from .errors import MeasureError
+from .errors import MeasureError, WaveformError
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -38,6 +39,17 @@ def figure(name, value, digits=5):
 
 def note(text):
     print(f"# {text}", flush=True)
+
+
+def guarded(name, body, *arguments):
+    # A measurement that cannot be made ends the bench with exit status 1,
+    # so signoff counts the run as failed rather than reading no figure.
+    try:
+        body(*arguments)
+    except (MeasureError, WaveformError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 # ----------------------------------------------------------------------------

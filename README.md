@@ -47,3 +47,90 @@ The top level (spice/todiv.spice) has the pins below.
 | band2, band1, band0 | input | band code, CMOS, static |
 | outip, outin | output | I output, CML, each loaded by the next divider's input |
 | outqp, outqn | output | Q output, lagging I by 90 degrees |
+
+## 3. Results
+
+The table below gives the figures of the transistor-level schematic
+(estimated wire loads, no layout yet) from the whole `signoff run signoff/todiv.toml` at commit e0357ce,
+which ended SIGNOFF OPEN with only the model row open. Each row is a row of
+the locked specification, judged by `signoff run signoff/todiv.toml`.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| divide_typical (ratio) | 3.99 to 4.01 | 4.0000 | tt, code 4, 2.45 GHz |
+| divide_corners (smallest swing) | at least 300 mV | 671 mV | ss_cold, code 7 |
+| wake | at most 30 ns | 10.2 ns | ss_hot, worst of three inputs |
+| lock_range | at least 25% | 101.9% (1.28 to 3.85 GHz) | tt, code 4 |
+| quadrature (mean -/+ 3 sigma) | within 4 deg | -2.79 / +2.74 deg | tt, 30 samples |
+| supply_pushing | at most 12% | 11.1% | tt, code 4 |
+| power | at most 10 mW | 6.45 mW | tt, 2.45 GHz |
+| powerdown_current | at most 2 uA | 0.0046 uA | ff_hot |
+| model_agreement | within 5% | open, no model yet | tt |
+| small_input (stretch) | at least 300 mV | 665 mV | ss_cold, 200 mV p-p input |
+
+The divide_corners, wake and quadrature rows are binding on the extracted
+core. They are met here on the schematic, and the drawn core is an open item
+(section 6).
+
+## 4. Set-up
+
+Two commands cover everyday work.
+
+| Command | What it runs |
+|---|---|
+| `make sim` | the typical bench at tt (code 4, 2.45 GHz) through `signoff sim` |
+| `make test` | the Python tests, then `signoff run signoff/todiv.toml` |
+
+Further targets record design sweeps (section 5). `.ci/run` installs what the
+tests use (a Python venv with numpy and pytest from requirements.txt, and
+make and patch from Debian where they are missing), prints the open items and
+calls `make test`.
+
+The project needs these tools on PATH:
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off command. Its last line must read SIGNOFF PASS for the IP to be signed off. SIGNOFF OPEN means that all that failed is on the open-item list |
+| ngspice | every bench, with the sky130A models from $PDK_ROOT |
+| python3 | post scripts, search benches and tests |
+
+## 5. Benches
+
+Every bench drives the VCO pins with two antiphase 100 mV sines at 0.9 V
+common mode behind 50 ohm each, loads each output pair with a powered
+todiv_inbuf on a supply of its own, and feeds iref from a 50 uA source on a
+supply of its own. Digital pins are driven through 1 kohm with 50 ps edges.
+Benches that start the ring inject seeded Gaussian noise currents (trrandom,
+1.3 uA at 10 ps steps) across each latch output pair, sized from the latch
+.noise run (noise bench), because devices are silent in a transient.
+
+| Bench | Form | Figures |
+|---|---|---|
+| typical | benches/typical.sp with benches/post.py | ratio, power_mw |
+| band | benches/band.py, a quiet run stepping all eight codes, then the code nearest 925 MHz free-running at 2.30, 2.45 and 2.60 GHz (and its neighbour if one fails) | swing_mv, wake_ns, code, free_mhz |
+| lockrange | benches/lockrange.py, code 4, four rounds of three trials per edge, 60 output periods judged | range_pct, f_low_ghz, f_high_ghz, resolution_pct |
+| quadrature | the typical deck with one mismatch sample a run | error_deg |
+| pushing | benches/pushing.sp, quiet ring at vdd - 0.1, vdd, vdd + 0.1 | pushing_pct, free_mhz |
+| powerdown | benches/powerdown.sp, pd high with the input running, 10 ns average | idd_ua |
+| quiet | band.py --quiet, no row (`make sweep`, `make coverage`) | free_mhz_code0 to 7 |
+| noise | benches/noise.sp, latch .noise, no row (`make noise`) | inoise_pa, sigma_ua |
+
+Division is judged by python/todiv on the last eight output periods. Every
+period must be four input periods within 0.5%, both outputs must swing at
+least 300 mV p-p differential, Q must lag I by 90 degrees within 20 degrees,
+and the I phase sampled at every fourth input edge must drift less than 5
+degrees. The wake time is the first time after pd falls from which this
+holds to the end of the run, and a run that never divides prints its length.
+
+## 6. Open items
+
+signoff/pending lists what is not built or not met yet, and CI prints it on
+every run. The drawn core with its extracted rows, the real-number model and
+its agreement row, the layout and model faults and the datasheet are open.
+
+## 7. Documents
+
+| Document | Contents |
+|---|---|
+| doc/design_review.rst | review findings, their fixes and covering runs |
+| doc/design_notes.rst | design failures met, their causes and fixes, recorded sweeps and run times |
