@@ -6,7 +6,7 @@
 * peak), tin (input start, s), inoise (A, noise current sigma), tnoise (s).
 
 .subckt todiv_harness vdd vddl vddr vss pdsrc b2src b1src b0src vinp vinn outip outin outqp outqn
-+ fin=2.45e9 vin_pp=0.4 tin=0 inoise=1.3u tnoise=10p
++ fin=2.45e9 vin_pp=0.4 tin=0 inoise=1.0u tnoise=10p
 
 * VCO, 100 ohm differential
 Vvcop vcop_src vss sin(0.9 {vin_pp/4} {fin} {tin} 0 0)
@@ -38,7 +38,9 @@ Clckqn lckqn vss 40f
 
 * seeded latch noise
 * Transient devices are silent, so each latch output pair gets a seeded
-* Gaussian current sized from the latch .noise run (noise bench).
+* Gaussian current sized from the latch .noise run (noise bench). 1.0 uA is
+* the smallest corner's figure rounded down, so that no corner starts from
+* more noise than its own.
 Inz1 xdut.ringip   xdut.ringin   dc 0 trrandom(2 {tnoise} 0 {inoise} 0)
 Inz2 xdut.xcore.l2p xdut.xcore.l2n dc 0 trrandom(2 {tnoise} 0 {inoise} 0)
 Inz3 xdut.ringqp   xdut.ringqn   dc 0 trrandom(2 {tnoise} 0 {inoise} 0)

@@ -16,16 +16,18 @@ signoff's own header.
 =================
 
 **Failure.** The first ring sizes free-ran and locked in hand-written
-ngspice decks, but under signoff the same core did not free-run on code 4 at
-tt, and a base device of five 0.42 um fingers stopped the run with "could
-not find a valid modelname".
+ngspice decks, but with signoff's start-up file the same core did not
+free-run on code 4 at tt, and a base device of five 0.42 um fingers stopped
+the run with "could not find a valid modelname".
 
 **Cause.** signoff starts ngspice with ``ngbehavior=hsa``. In that mode a
 multi-finger device conducts as the sum of its fingers, while the default
 mode does not. The early decks ran in the default mode, which gave the
-50-finger tails about 60% more current and the bank about 10% more
-resistance than signoff sees. Separately, 2.1 um over 5 fingers rounds just
-below the 0.42 um edge of a pfet_01v8 model bin.
+50-finger tails about 60% more current and a five-finger load about 14%
+more resistance than signoff sees. Separately, the pfet_01v8 bin lookup
+failed for 2.1 um over 5 fingers and 4.2 um over 10, while 0.84 um over 2
+and 2.15 um over 5 passed, which points at rounding at the 0.42 um edge of
+a model bin.
 
 **Fix.** Every design run since uses signoff's start-up file. The bank unit
 is 0.5 um wide, and its length went from 0.15 to 0.35 um to restore the
@@ -68,7 +70,7 @@ commands of ``make coverage`` (section 4). The low codes at ss_hot sit near
 b = 5 puts the target of 925 MHz inside the code span at both corners, with
 code 7 at the top of the span at ss_hot and code 2 in use at ff_cold.
 Adjacent codes are 8 to 16% apart near the target, well inside the locking
-range of the code in use (section 8). The architecture's starting value of
+range of the code in use (section 9). The architecture's starting value of
 b = 3 steps 33% from code 0 to code 1, which is the case of section 4.
 
 4. Coverage between the corners
@@ -108,7 +110,7 @@ The run used the commands of ``make coverage`` at commit e0357ce, split over
 six copies of the tree. Every point has a code within 12.3% of the target,
 and the farthest point is the ss_cold corner itself, where the band bench
 divides 2.30, 2.45 and 2.60 GHz on code 7 with a wake of 10.0 ns (section
-8). Code 4 at tt locks from 1.28 to 3.85 GHz, so a code within 12% of the
+9). Code 4 at tt locks from 1.28 to 3.85 GHz, so a code within 12% of the
 target holds the band with wide margin. No hole was found, and the design
 needs no change for this case.
 
@@ -144,14 +146,41 @@ device on vck, so its drain sits at the tail level. The ring tails carry
 near 400 ps, one mismatch sample showed 6.3 degrees of quadrature error at
 the outputs while latches 1 and 3 were 0.6 degrees apart.
 
-**Cause.** Resistor and capacitor mismatch in a slow output stage turns
-directly into delay between I and Q.
+**Cause.** The error arose between the ring and the outputs, so it came
+from the output stage. A stage that slow turns resistor, capacitor and
+offset mismatch into delay between I and Q.
 
-**Fix.** The output buffer drives its load through 1.8 kohm with a pole
-near 1 GHz, and the input pair is 12 um wide. The ring alone, with a matched
-reference, gave a mean plus three sigma of 1.2 degrees over 12 samples.
+**Fix.** The output buffer has 1.8 kohm poly loads, a 12 um input pair and
+a 0.3 mA tail, and the dummies on latches 2 and 4 copy its input. The ring
+alone, with a matched reference, gave a mean plus three sigma of 1.2 degrees
+over 12 samples in a sizing run. The whole IP gives -2.79 and +2.74 degrees
+over 30 samples (section 9).
 
-8. Figures of the first cut
+8. Noise injection
+==================
+
+ngspice devices make no noise in a transient, and a perfectly balanced ring
+would sit at its balanced point because the clock reaches every latch in
+common mode. Every bench that starts the ring therefore injects a seeded
+Gaussian current (trrandom, 10 ps steps) across each latch output pair. The
+size comes from a .noise run of one latch at the quiet operating point, code
+4, with half of a 0.5 mA tail (``make noise``, final latch).
+
+=======  =================  ===========================
+Corner   Noise (pA/rtHz)    Current sigma at 10 ps (uA)
+=======  =================  ===========================
+tt       5.10               1.14
+ss_hot   5.46               1.22
+ff_cold  4.67               1.04
+=======  =================  ===========================
+
+The noise column is the output current noise density at 1 GHz. The
+benches use 1.0 uA, the smallest corner's figure rounded down, so that no
+corner starts from more noise than its own would give. An earlier draft of
+the latch, with 0.15 um load units, gave 1.15 to 1.32 uA and ran with
+1.3 uA.
+
+9. Figures of the first cut
 ===========================
 
 The table below gives every row of the whole ``signoff run
@@ -183,17 +212,17 @@ cause of the difference between the two steps was not analysed. An LVT bank
 or a poly share in the base would lower the load's supply sensitivity, and
 neither was simulated.
 
-9. Simulation time
-==================
+10. Simulation time
+===================
 
 One ngspice run of the typical deck, 52.2 ns of the whole IP with its loads
 at a 10 ps step, took 29.8 s of CPU time on one core of an idle machine
-(``ngspice -b`` on the deck of the run of section 8, timed with
+(``ngspice -b`` on the deck of the run of section 9, timed with
 ``/usr/bin/time``). The same deck at a 5 ps step took 41.6 s with the machine
 partly loaded and gave the same ratio, wake, swing and quadrature error to
 within 0.0001 degrees, so every transient runs at 10 ps.
 
-The whole ``signoff run signoff/todiv.toml`` of section 8 took 17 min 29 s
+The whole ``signoff run signoff/todiv.toml`` of section 9 took 17 min 29 s
 of wall time and 114 min of CPU time on 8 cores. The lockrange bench alone
 took 11 min 14 s of wall time in an earlier ``signoff sim`` run at a 5 ps
 step.

@@ -101,8 +101,9 @@ common mode behind 50 ohm each, loads each output pair with a powered
 todiv_inbuf on a supply of its own, and feeds iref from a 50 uA source on a
 supply of its own. Digital pins are driven through 1 kohm with 50 ps edges.
 Benches that start the ring inject seeded Gaussian noise currents (trrandom,
-1.3 uA at 10 ps steps) across each latch output pair, sized from the latch
-.noise run (noise bench), because devices are silent in a transient.
+1.0 uA at 10 ps steps) across each latch output pair, because devices are
+silent in a transient. The figure comes from the latch .noise run of
+`make noise` (design notes, section 8).
 
 | Bench | Form | Figures |
 |---|---|---|
