@@ -2,13 +2,12 @@
 * harness.spice          Todiv testbench harness: source, loads, noise
 * ============================================================================
 * Supplies and digital pin sources stay in each deck, so that every supply
-* follows {vdd}. Parameters: fin (Hz), vin_pp (V, differential peak to
-* peak), tin (input start, s), inoise (A, noise current sigma), tnoise (s).
+* follows {vdd}.
 
 .subckt todiv_harness vdd vddl vddr vss pdsrc b2src b1src b0src vinp vinn outip outin outqp outqn
 + fin=2.45e9 vin_pp=0.4 tin=0 inoise=1.0u tnoise=10p
 
-* VCO, 100 ohm differential
+* VCO, 100 ohm differential, vin_pp differential peak to peak
 Vvcop vcop_src vss sin(0.9 {vin_pp/4} {fin} {tin} 0 0)
 Vvcon vcon_src vss sin(0.9 {vin_pp/4} {fin} {tin} 0 180)
 Rvcop vcop_src vinp 50

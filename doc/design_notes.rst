@@ -110,7 +110,7 @@ The run used the commands of ``make coverage`` at commit e0357ce, split over
 six copies of the tree. Every point has a code within 12.3% of the target,
 and the farthest point is the ss_cold corner itself, where the band bench
 divides 2.30, 2.45 and 2.60 GHz on code 7 with a wake of 10.0 ns (section
-9). Code 4 at tt locks from 1.28 to 3.85 GHz, so a code within 12% of the
+9). Code 4 at tt locks from 1.19 to 3.65 GHz, so a code within 12% of the
 target holds the band with wide margin. No hole was found, and the design
 needs no change for this case.
 
@@ -184,22 +184,22 @@ the latch, with 0.15 um load units, gave 1.15 to 1.32 uA and ran with
 ===========================
 
 The table below gives every row of the whole ``signoff run
-signoff/todiv.toml`` at commit e0357ce, which ended SIGNOFF OPEN with only
+signoff/todiv.toml`` at commit f8bbd91, which ended SIGNOFF OPEN with only
 model_agreement open. All figures come from the schematic.
 
-==================  ==============  =====================  ==============
-Row                 Limit           Worst (where)          Other corners
-==================  ==============  =====================  ==============
-divide_typical      3.99 to 4.01    4.0000 (tt)
-divide_corners      300 mV min      671 mV (ss_cold)       702 to 885 mV
-wake                30 ns max       10.2 ns (ss_hot)       8.8 to 10.0 ns
-lock_range          25% min         101.9% (tt)
-quadrature          +/-4 deg        -2.79 / +2.74 deg
-supply_pushing      12% max         11.1% (tt)
-power               10 mW max       6.45 mW (tt)
-powerdown_current   2 uA max        0.0046 uA (ff_hot)
-small_input         300 mV min      665 mV (ss_cold)       688 to 873 mV
-==================  ==============  =====================  ==============
+=================  ============  ==================  ======================
+Row                Limit         Worst (where)       Other corners or edges
+=================  ============  ==================  ======================
+divide_typical     3.99 to 4.01  4.0000 (tt)
+divide_corners     300 mV min    671 mV (ss_cold)    702 to 885 mV
+wake               30 ns max     10.2 ns (ss_hot)    8.8 to 10.0 ns
+lock_range         25% min       101.9% (tt)         1.19 to 3.65 GHz
+quadrature         +/-4 deg      -2.79 / +2.74 deg
+supply_pushing     12% max       11.1% (tt)
+power              10 mW max     6.45 mW (tt)
+powerdown_current  2 uA max      0.0044 uA (ff_hot)
+small_input        300 mV min    665 mV (ss_cold)    688 to 873 mV
+=================  ============  ==================  ======================
 
 The quadrature figure is the mean minus and plus three sigma of 30 mismatch
 samples. small_input is a stretch row. The band search chose code 4 at tt,
@@ -217,12 +217,25 @@ neither was simulated.
 
 One ngspice run of the typical deck, 52.2 ns of the whole IP with its loads
 at a 10 ps step, took 29.8 s of CPU time on one core of an idle machine
-(``ngspice -b`` on the deck of the run of section 9, timed with
+(``ngspice -b`` on the deck of the whole run at commit e0357ce, timed with
 ``/usr/bin/time``). The same deck at a 5 ps step took 41.6 s with the machine
 partly loaded and gave the same ratio, wake, swing and quadrature error to
 within 0.0001 degrees, so every transient runs at 10 ps.
 
-The whole ``signoff run signoff/todiv.toml`` of section 9 took 17 min 29 s
-of wall time and 114 min of CPU time on 8 cores. The lockrange bench alone
-took 11 min 14 s of wall time in an earlier ``signoff sim`` run at a 5 ps
-step.
+The whole ``signoff run signoff/todiv.toml`` of section 9 took 15 min 56 s
+of wall time and 102 min of CPU time on 8 cores. The run at commit e0357ce
+took 17 min 29 s. The lockrange bench alone took 11 min 14 s of wall time in
+an earlier ``signoff sim`` run at a 5 ps step.
+
+11. Targets not checked
+=======================
+
+The architecture sets three latch targets that no row holds, and none of
+them was measured in the first cut. They are the free-running small-signal
+gain of 2.0 or more on the highest code used at a slow corner, the
+read-phase swing below half the PMOS overdrive, and switched-on bank units
+under 5% of the output node's capacitance. By hand estimate the seven
+switched-on units of 0.5 um by 0.35 um add about 10 fF to a node near
+100 fF, which misses the last target. The ring free-runs on every code that
+the band search chose at every corner, and it divides at all three inputs
+there, which these targets were meant to secure.

@@ -13,8 +13,7 @@ two latches of a pair share one mirrored tail, which a clock pair steers to
 the latch that reads, so the read current is the tail current at every corner.
 Each latch load is a base of 5 PMOS units plus a 1, 2 and 4 unit bank whose
 enabled devices have their gates at ground. The band code therefore changes
-the load's beta at full overdrive, and a supply step moves the free-running
-frequency several times less than tuning a load gate would.
+the load's beta, and every enabled device keeps its full overdrive.
 
 ## 1. Block diagram
 
@@ -51,7 +50,7 @@ The top level (spice/todiv.spice) has the pins below.
 ## 3. Results
 
 The table below gives the figures of the transistor-level schematic
-(estimated wire loads, no layout yet) from the whole `signoff run signoff/todiv.toml` at commit e0357ce,
+(estimated wire loads, no layout yet) from the whole `signoff run signoff/todiv.toml` at commit f8bbd91,
 which ended SIGNOFF OPEN with only the model row open. Each row is a row of
 the locked specification, judged by `signoff run signoff/todiv.toml`.
 
@@ -60,11 +59,11 @@ the locked specification, judged by `signoff run signoff/todiv.toml`.
 | divide_typical (ratio) | 3.99 to 4.01 | 4.0000 | tt, code 4, 2.45 GHz |
 | divide_corners (smallest swing) | at least 300 mV | 671 mV | ss_cold, code 7 |
 | wake | at most 30 ns | 10.2 ns | ss_hot, worst of three inputs |
-| lock_range | at least 25% | 101.9% (1.28 to 3.85 GHz) | tt, code 4 |
+| lock_range | at least 25% | 101.9% (1.19 to 3.65 GHz) | tt, code 4 |
 | quadrature (mean -/+ 3 sigma) | within 4 deg | -2.79 / +2.74 deg | tt, 30 samples |
 | supply_pushing | at most 12% | 11.1% | tt, code 4 |
 | power | at most 10 mW | 6.45 mW | tt, 2.45 GHz |
-| powerdown_current | at most 2 uA | 0.0046 uA | ff_hot |
+| powerdown_current | at most 2 uA | 0.0044 uA | ff_hot |
 | model_agreement | within 5% | open, no model yet | tt |
 | small_input (stretch) | at least 300 mV | 665 mV | ss_cold, 200 mV p-p input |
 
