@@ -22,9 +22,9 @@ the run with "could not find a valid modelname".
 
 **Cause.** signoff starts ngspice with ``ngbehavior=hsa``. In that mode a
 multi-finger device conducts as the sum of its fingers, while the default
-mode does not. The early decks ran in the default mode, which gave the
-50-finger tails about 60% more current and a five-finger load about 14%
-more resistance than signoff sees. Separately, the pfet_01v8 bin lookup
+mode does not. The early decks ran in the default mode. A mirror deck run
+in both modes showed that this gave the 50-finger tails about 60% more
+current and a five-finger load about 14% more resistance than signoff sees. Separately, the pfet_01v8 bin lookup
 failed for 2.1 um over 5 fingers and 4.2 um over 10, while 0.84 um over 2
 and 2.15 um over 5 passed, which points at rounding at the 0.42 um edge of
 a model bin.
@@ -130,14 +130,15 @@ Its capacitance follows the oxide and does not add the MIM corner.
 ==============
 
 **Failure.** A plain diode reference left the 0.15 um tails about 30% below
-their mirror ratio.
+their mirror ratio in a mirror deck run with signoff's start-up file.
 
 **Cause.** DIBL. The reference diode sits at 0.75 V and the ring tails near
 0.35 V.
 
 **Fix.** The vbn diode in todiv_bias is cascoded by a copy of a clock
-device on vck, so its drain sits at the tail level. The ring tails carry
-0.46 to 0.50 mA over the corners.
+device on vck, so its drain sits at the tail level. In the block runs made
+while the bias was sized, which are not kept in the project, the balanced
+ring tails carried 0.46 to 0.50 mA over the five corners.
 
 7. Output buffer and quadrature
 ===============================

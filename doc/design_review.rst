@@ -91,8 +91,8 @@ covering run belongs to a later stage, the table names the open item of
      - Biased dummy pairs and clock rectification put the supply near
        3.6 mA against a 2.4 mA budget.
      - Minor
-     - Steered tails, and dummy loads that draw 6.6 uA each at tt (7.1 uA
-       at most).
+     - Steered tails, and dummy loads biased by one short mirror device
+       each.
      - power row (typical bench)
    * - R10
      - A trial 11 MHz past a lock edge slips once in about 20 ns, which a
