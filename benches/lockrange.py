@@ -74,6 +74,12 @@ def search():
         note(f"round {round_index + 1}: lower edge in {lower[0]:.4f} to {lower[1]:.4f} GHz, "
              f"upper edge in {upper[0]:.4f} to {upper[1]:.4f} GHz")
 
+    # The outer bracket ends are never simulated, so an edge is only known
+    # once some trial failed beyond it.
+    if lower[0] == LOWER_GHZ[0] or upper[1] == UPPER_GHZ[1]:
+        raise MeasureError(f"no trial failed beyond an edge inside {LOWER_GHZ[0]} to "
+                           f"{UPPER_GHZ[1]} GHz, so the locking range is not bracketed")
+
     f_low = lower[1]
     f_high = upper[0]
     centre = (f_low + f_high) / 2
