@@ -117,14 +117,13 @@ needs no change for this case.
 5. Node capacitance
 ===================
 
-**Failure.** A MIM capacitor on each latch output widened the corner spread
-of the free-running frequency.
-
-**Cause.** The kit's high capacitor corner comes with the ss devices, so the
-slow corner got both the weak load and the larger capacitor.
-
-**Fix.** Each output carries an inverted NMOS gate (5 um by 1 um) instead.
-Its capacitance follows the oxide and does not add the MIM corner.
+This is a choice made from the kit's corner parameters, not a failure met
+in simulation, and no latch with a MIM capacitor was simulated. The MIM
+capacitance per area is 11.5% above nominal at the high capacitor corner,
+which the slow corners take together with the ss devices. A MIM capacitor
+on each latch output would therefore slow the slow corners further and widen
+the spread that the band code must cover. Each output carries an inverted
+NMOS gate (5 um by 1 um) instead, whose capacitance follows the thin oxide.
 
 6. Tail mirror
 ==============
@@ -228,7 +227,21 @@ of wall time and 102 min of CPU time on 8 cores. The run at commit e0357ce
 took 17 min 29 s. The lockrange bench alone took 11 min 14 s of wall time in
 an earlier ``signoff sim`` run at a 5 ps step.
 
-11. Targets not checked
+11. Bench faults
+================
+
+**Quiet sweep start-up.** In a trial run with placeholder blocks the quiet
+sweep read code 0 at 797 MHz, above code 1, from only two edges. The ring
+was still starting inside the first 14 ns segment. The first segment is now
+22 ns long, and later segments keep 12 ns.
+
+**Unbracketed lock edge.** The locking-range search takes 0.8 and 4.4 GHz
+as failing bracket ends without simulating them. An edge beyond either end
+would have been printed as a measured edge. The search now fails unless a
+simulated trial failed beyond each edge. In the run of section 9 the outer
+trials were 1.180 and 3.661 GHz, so that result stands.
+
+12. Targets not checked
 =======================
 
 The architecture sets three latch targets that no row holds, and none of
