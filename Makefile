@@ -5,11 +5,12 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 MAGIC   ?= magic
 KLAYOUT ?= klayout
+VERILATOR ?= verilator
 CONFIG  := signoff/todiv.toml
 CORE    := signoff/todiv_core.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test pytest signoff sweep coverage crossed noise lock layout extract layout-png clean
+.PHONY: sim test pytest signoff sweep coverage crossed noise figures curves lock layout extract layout-png model model-corners clean
 
 # ----------------------------------------------------------------------------
 # Everyday targets
@@ -19,11 +20,11 @@ sim: extract
 
 test: pytest signoff
 
-pytest:
+pytest: model
 	$(PYTHON) -m pytest -q
 
 # Both configurations run even when the first one fails.
-signoff: extract
+signoff: extract model
 	status=0; \
 	for config in $(CORE) $(CONFIG); do \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -57,6 +58,40 @@ layout-png: layout
 	  -rd gds=build/layout/todiv_core.gds -rd png=doc/todiv_core_layout.png
 
 # ----------------------------------------------------------------------------
+# Real-number model
+# ----------------------------------------------------------------------------
+MODEL_SOURCES := model/todiv_latch_rn.sv model/todiv_model.sv model/todiv_model_tb.sv
+MODEL_MAIN    := model/todiv_model_main.cpp
+
+model: build/model/todiv_model
+
+build/model/todiv_model: $(MODEL_SOURCES) $(MODEL_MAIN)
+	rm -rf build/model/obj
+	mkdir -p build/model
+	$(VERILATOR) --cc --exe --build -j 2 -Wall -O3 \
+	  --top-module todiv_model_tb -Mdir build/model/obj -o todiv_model \
+	  $(MODEL_SOURCES) $(abspath $(MODEL_MAIN))
+	cp build/model/obj/todiv_model $@
+
+# The model bench at every locked corner, outside CI. A corner that fails is
+# tabulated as failed and the target still ends non-zero.
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+model-corners: extract model
+	rm -rf build/model-corners
+	mkdir -p build/model-corners
+	status=0; \
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 \
+	    > build/model-corners/$$corner.log 2>&1 || status=1; \
+	  cp build/signoff/todiv.sim.model/spec/model/$$corner/model_windows.json \
+	    build/model-corners/$$corner.json 2>/dev/null || true; \
+	done; \
+	$(PYTHON) doc/model_table.py build/model-corners --run "$$(git rev-parse --short HEAD)" \
+	  --out doc/model_windows.rst || status=1; \
+	exit $$status
+
+# ----------------------------------------------------------------------------
 # Design sweeps, recorded in doc/design_notes.rst
 # ----------------------------------------------------------------------------
 # Quiet free-running sweep of all eight codes at the corners that set b
@@ -84,6 +119,28 @@ noise:
 	for corner in tt ss_hot ff_cold; do \
 	  $(SIGNOFF) sim $(CONFIG) noise --corner $$corner --samples 0 || exit 1; \
 	done
+
+# Datasheet figures at tt: gate tuning against the bank, input admittance,
+# power by block and the jitter estimate
+figures: extract
+	for bench in gatetuned inputcap blockpower jitter; do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+# Datasheet curves (doc/curves/*.png), generated from named runs: the
+# records of make model-corners, a whole signoff run and the gatetuned bench.
+# matplotlib lives in a venv of its own, because CI does not need it.
+RUN       ?= build/signoff/todiv
+GATETUNED ?= build/signoff/todiv.sim.gatetuned/spec/gatetuned/tt/command.log
+
+curves:
+	@test -n "$(MODEL_LABEL)" -a -n "$(RUN_LABEL)" -a -n "$(GATETUNED_LABEL)" || \
+	  { echo "curves: name the runs with MODEL_LABEL, RUN_LABEL and GATETUNED_LABEL" >&2; exit 1; }
+	$(PYTHON) -m venv build/curve-venv
+	build/curve-venv/bin/python -m pip install --quiet numpy matplotlib
+	build/curve-venv/bin/python doc/curves.py --model build/model-corners \
+	  --model-label "$(MODEL_LABEL)" --run $(RUN) --run-label "$(RUN_LABEL)" \
+	  --gatetuned $(GATETUNED) --gatetuned-label "$(GATETUNED_LABEL)" --out doc/curves
 
 # Refresh the copy of the locked limits
 lock:

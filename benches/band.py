@@ -11,43 +11,22 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from todiv import MeasureError, measure  # noqa: E402
-from todiv.bench import Run, corner_vdd, environment, figure, guarded, note, simulate, simulate_all  # noqa: E402
+from todiv.bench import Run, corner_vdd, environment, figure, guarded, note, simulate_all  # noqa: E402
+from todiv.quiet import quiet_sweep  # noqa: E402
 
 # The quiet ring shares each tail between two latches, while under the clock
 # the reading latch takes all of it and runs slower. A code that free-runs
 # near 925 MHz therefore locks around 2.45 GHz, not 3.6 GHz (design notes).
 TARGET_MHZ = 925.0
 
-T_PD     = 0.2e-9
-FIRST_NS = 22.0
-STEP_NS  = 12.0
-SETTLE_NS = 3.0
+T_PD       = 0.2e-9
 INPUTS_GHZ = (2.30, 2.45, 2.60)
-RUN_NS   = 52.2
+RUN_NS     = 52.2
 
 
 # ----------------------------------------------------------------------------
-# Quiet sweep of all eight codes
+# Code ranking from the quiet sweep
 # ----------------------------------------------------------------------------
-def quiet_sweep(folder, vdd):
-    starts = [0.0] + [(FIRST_NS + STEP_NS * (code - 1)) * 1e-9 for code in range(1, 8)]
-    run = Run(name="quiet", tstop=(FIRST_NS + STEP_NS * 7) * 1e-9, vin_pp=0.0,
-              tpd=T_PD, codes=list(zip(starts, range(8))))
-    record = simulate(folder, run, vdd)
-
-    free = {}
-    for code in range(8):
-        stop = starts[code + 1] if code < 7 else run.tstop
-        begin = max(starts[code] + SETTLE_NS * 1e-9, stop - (STEP_NS - SETTLE_NS) * 1e-9)
-        rises = measure.crossings(record.t, record.vi, t_from=begin, t_to=stop)
-        if rises.size >= 2:
-            free[code] = (rises.size - 1) / (rises[-1] - rises[0])
-            note(f"quiet code {code}: {free[code] / 1e6:.1f} MHz from {rises.size} edges")
-        else:
-            note(f"quiet code {code}: {rises.size} edges, not free-running")
-    return free
-
-
 def ranked_codes(free):
     running = [code for code in free if free[code] > 0]
     if not running:

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# post.py          Figures of the typical, core, quadrature and pushing decks
+# post.py          Figures of the whole-IP and drawn-core decks
 # ============================================================================
 import argparse
 import sys
@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from todiv import MeasureError, measure  # noqa: E402
+from todiv import MeasureError, jitter, measure, wave  # noqa: E402
 from todiv.bench import CORE_SAVED, SAVED, corner_vdd, environment, figure, guarded, note, read_record  # noqa: E402
 
 T_PD = 0.2e-9
@@ -85,14 +85,65 @@ def pushing(folder):
         record = read_record(folder / f"wave_{step}.txt")
         frequencies[step] = measure.frequency(record.t, record.vi, t_from=20e-9)
         note(f"vdd {step}: free-running {frequencies[step] / 1e6:.2f} MHz")
-    middle = frequencies["mid"]
-    down = abs(middle - frequencies["low"]) / middle * 100
-    up = abs(frequencies["high"] - middle) / middle * 100
-    figure("pushing_pct", max(down, up))
-    figure("free_mhz", middle / 1e6)
+    figure("pushing_pct", measure.pushing(frequencies["low"], frequencies["mid"], frequencies["high"]))
+    figure("free_mhz", frequencies["mid"] / 1e6)
 
 
-BENCHES = {"typical": typical, "core": core, "quadrature": quadrature, "pushing": pushing}
+# ----------------------------------------------------------------------------
+# Power of each block on its own supply
+# ----------------------------------------------------------------------------
+BLOCKS = (("bias", "vbias"), ("inbuf", "vin"), ("core", "vcore"),
+          ("outbuf_i", "vouti"), ("outbuf_q", "voutq"))
+
+
+def blockpower(folder):
+    record, division = divided(folder)
+    figure("ratio", division.ratio if division else static_ratio(record))
+
+    data = wave.load(folder / "wave.txt")
+    window = data["time"] >= data["time"][-1] - 10e-9
+    total = 0.0
+    for block, source in BLOCKS:
+        column = next((name for name in (f"i({source})", f"{source}#branch") if name in data), None)
+        if column is None:
+            raise MeasureError(f"the supply current of {block}, i({source}), was not saved")
+        power = -float(np.mean(data[column][window])) * corner_vdd() * 1e3
+        figure(f"{block}_mw", power)
+        total += power
+    figure("total_mw", total)
+
+
+# ----------------------------------------------------------------------------
+# Jitter estimate from .noise
+# ----------------------------------------------------------------------------
+NOISE_BAND_HZ = (10e6, 100e9)
+RING = ["v(xh.xdut.ringip)", "v(xh.xdut.ringin)"]
+
+
+def jitter_estimate(folder):
+    record, division = divided(folder)
+    if division is None or not division.divides:
+        raise MeasureError("the IP does not divide, so its edges cannot be judged")
+    data = wave.load(folder / "wave.txt", RING)
+    start = record.t[-1] - 10e-9
+    edges = {"latch": data[RING[0]] - data[RING[1]], "output": record.vi}
+
+    # The noise copy balances the latch, so the noise of each edge is the
+    # whole band's, and the band starts at 10 MHz to leave out the flicker
+    # that wanders over many output periods.
+    for name, signal in edges.items():
+        spectrum = wave.load(folder / f"noise_{name}.txt", ["onoise_spectrum"], scale="frequency")
+        sigma_v = jitter.rms_noise(spectrum["frequency"], spectrum["onoise_spectrum"], *NOISE_BAND_HZ)
+        slope = jitter.edge_slope(record.t, signal, t_from=start)
+        sigma_t = sigma_v / slope
+        note(f"{name}: {sigma_v * 1e6:.1f} uV rms from {NOISE_BAND_HZ[0] / 1e6:.0f} MHz to "
+             f"{NOISE_BAND_HZ[1] / 1e9:.0f} GHz, edge slope {slope * 1e-9:.3f} V/ns")
+        figure(f"jitter_{name}_fs", sigma_t * 1e15)
+        figure(f"floor_{name}_dbc", jitter.floor_dbc(sigma_t, division.f_out_hz))
+
+
+BENCHES = {"typical": typical, "core": core, "quadrature": quadrature, "pushing": pushing,
+           "blockpower": blockpower, "jitter": jitter_estimate}
 
 
 def main():

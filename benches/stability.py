@@ -10,6 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from todiv import MeasureError, loop  # noqa: E402
+from todiv.netlist import renamed, subcircuit  # noqa: E402
 from todiv.bench import ROOT, environment, figure, guarded, note, run_ngspice  # noqa: E402
 
 BIAS  = "todiv_bias"
@@ -37,41 +38,10 @@ LOOPS = (
 # ----------------------------------------------------------------------------
 # Netlist copies
 # ----------------------------------------------------------------------------
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        line = line.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def subcircuit(text, name, source):
-    lines = logical_lines(text)
-    start = next((k for k, line in enumerate(lines)
-                  if line.split()[0].lower() == ".subckt" and len(line.split()) > 1
-                  and line.split()[1].lower() == name), None)
-    if start is None:
-        raise MeasureError(f"{source}: subcircuit {name} not found")
-    for k in range(start + 1, len(lines)):
-        keyword = lines[k].split()[0].lower()
-        if keyword == ".ends":
-            return lines[start:k + 1]
-        if keyword == ".subckt":
-            break
-    raise MeasureError(f"{source}: subcircuit {name} has no .ends")
-
-
 def probed_bias(body, case, source):
     """Copy of the bias cell with the loop's gate on the probe."""
     name = f"{BIAS}_{case.name}"
-    lines = list(body)
-    lines[0] = " ".join([".subckt", name] + lines[0].split()[2:])
-    lines[-1] = f".ends {name}"
+    lines = renamed(body, name)
 
     if any(PROBE in line.lower().split() for line in lines):
         raise MeasureError(f"{source}: {BIAS} already has a net named {PROBE}")

@@ -633,3 +633,84 @@ PMOS off its diffusion            A pfet without its bottom contact sits       O
 Metal 1 spacing at node caps      The 1 um node capacitor left the tie         The ties follow the capacitor's width
                                   straps of the 5 um one beside its gate
 ================================  ==========================================  ==========================================
+
+18. Datasheet benches
+=====================
+
+Four design benches give figures for the datasheet and gate no row. Each
+was run at tt with ``signoff sim signoff/todiv.toml BENCH --corner tt
+--samples 0`` (``make figures`` runs all four). The whole-IP figures come
+from the extracted core, and the gatetuned figures from the schematic core.
+
+**Gate tuning against the bank.** The gatetuned bench runs the pushing bench
+on two copies of the schematic core that differ only in the latch load. One
+keeps the product bank on code 4. The other replaces each side's bank by
+one PMOS of all seven units (w=3.5 l=0.35 nf=7) whose gate is held at a
+fixed voltage above ground, behind 2 kohm, while vdd steps. The gate was
+searched by secant to the bank's frequency at 1.8 V (0.45, 0.60, 0.3312 and
+0.3280 V were tried).
+
+===================  ==================================  ========
+Load                 Quiet ring, code 4 (MHz)            Pushing
+===================  ==================================  ========
+bank                 1392.9 / 1455.8 / 1513.3            4.32%
+gate at 0.328 V      1338.6 / 1455.2 / 1563.6            8.01%
+===================  ==================================  ========
+
+Note that the schematic core carries none of the 404.6 fF of extracted
+wiring, so it runs 50% faster than the extracted core (970.7 MHz in the
+pushing bench). The pushing of the bank on the schematic (4.32%) is
+within 0.04 points of the extracted figure (4.36%).
+
+**Input admittance.** The inputcap bench drives vinp and vinn with AC
+sources behind 50 ohm each at the 0.9 V common mode, pd low, code 4, with
+the quiet ring at its operating point. The differential admittance is
+half the difference of the input currents over vinp - vinn, so its
+capacitance is half that of one side in the differential mode.
+
+===============================  ========
+Figure                           Value
+===============================  ========
+Differential capacitance         56.9 fF
+Differential resistance          2405 ohm
+Common-mode capacitance, vinp    53.5 fF
+Common-mode capacitance, vinn    53.4 fF
+===============================  ========
+
+**Power by block.** The blockpower bench runs the typical deck on a copy of
+the top level with one supply per block (benches/todiv_split.spice). The
+average over the last 10 ns is given below.
+
+=================  ========
+Block              Power
+=================  ========
+todiv_bias         0.706 mW
+todiv_inbuf        2.640 mW
+todiv_core         1.764 mW
+todiv_outbuf, I    0.664 mW
+todiv_outbuf, Q    0.664 mW
+Total              6.438 mW
+=================  ========
+
+The total agrees with power_mw of the typical bench (6.44 mW).
+
+**Jitter estimate.** ngspice has no periodic noise analysis and its
+devices are silent in a transient, so the added jitter is an estimate. The
+jitter bench runs .noise on a copy of latch 1 and the I output buffer held
+at the balanced point, reading with the whole tail and loaded by the next
+latch and the next stage. The output noise from 10 MHz to 100 GHz is
+divided by the mean edge slope of the same node in the typical run, and
+the floor assumes white jitter sampled once per output period.
+
+================  ==========  ===========  ==========  ==============
+Node              Noise rms   Edge slope   Jitter      Floor at 612.5
+                                                       MHz
+================  ==========  ===========  ==========  ==============
+latch 1 output    1035 uV     5.21 V/ns    199 fs      -150.2 dBc/Hz
+I output          1605 uV     2.33 V/ns    689 fs      -139.4 dBc/Hz
+================  ==========  ===========  ==========  ==============
+
+The I output figure is pessimistic because the buffer's small-signal gain
+at the balanced point exceeds its large-signal gain through an edge. The
+balanced point also holds for only part of each edge, and noise that
+wanders over many periods below 10 MHz is left out.

@@ -301,3 +301,22 @@ def test_worst_wake_is_largest(values):
 def test_worst_rejects_bad_input(values, sense, word):
     with pytest.raises(MeasureError, match=word):
         measure.worst(values, sense)
+
+
+# ----------------------------------------------------------------------------
+# Supply pushing
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("low, high", [(900e6, 1040e6), (960e6, 1100e6)])
+def test_pushing_takes_the_larger_step(low, high):
+    # 1000 MHz in the middle, one step of 100 MHz and one of 40 MHz
+    assert measure.pushing(low, 1000e6, high) == pytest.approx(10.0)
+
+
+def test_pushing_of_a_falling_frequency_is_positive():
+    assert measure.pushing(1050e6, 1000e6, 970e6) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("values", [(0.0, 1e9, 1.1e9), (0.9e9, np.nan, 1.1e9)])
+def test_pushing_rejects_missing_frequency(values):
+    with pytest.raises(MeasureError, match="finite and positive"):
+        measure.pushing(*values)

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_post.py        Figures of the drawn-core deck
+# test_post.py        Figures of the deck benches
 # ============================================================================
 import importlib.util
 import sys
@@ -87,4 +87,109 @@ def test_garbled_wave_fails(tmp_path, monkeypatch):
     (tmp_path / "wave.txt").write_text("time v(clkp)\n0 0.1\nx 0.2\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(sys, "argv", ["post.py", "core"])
+    assert post.main() == 1
+
+
+# ----------------------------------------------------------------------------
+# Power by block
+# ----------------------------------------------------------------------------
+# Supply currents of bias, input buffer, core and the two output buffers
+BLOCK_MA = {"vbias": 0.4, "vin": 1.6, "vcore": 1.1, "vouti": 0.35, "voutq": 0.3}
+
+
+def write_whole_ip(folder, currents=BLOCK_MA):
+    """VCO input and I and Q outputs at a quarter of it, with supply currents."""
+    t = np.arange(0.0, 20e-9, 2e-12)
+    vco = 0.1 * np.sin(2 * np.pi * F_CLOCK * t)
+    phase = 2 * np.pi * F_CLOCK / 4 * t
+    vi = 0.6 * np.sin(phase)
+    vq = 0.6 * np.sin(phase - np.pi / 2)
+    columns = [t, 0.9 + vco, 0.9 - vco, 1.5 + vi / 2, 1.5 - vi / 2, 1.5 + vq / 2, 1.5 - vq / 2]
+    header = ["time", "v(vinp)", "v(vinn)", "v(outip)", "v(outin)", "v(outqp)", "v(outqn)"]
+    for source, milliamps in currents.items():
+        columns.append(np.full_like(t, -milliamps * 1e-3))
+        header.append(f"i({source})")
+    np.savetxt(folder / "wave.txt", np.column_stack(columns), header=" ".join(header), comments="")
+
+
+def test_block_power_is_current_times_supply(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_whole_ip(tmp_path)
+    post.blockpower(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["ratio"] == pytest.approx(4.0, rel=1e-3)
+    assert values["bias_mw"] == pytest.approx(0.72, rel=1e-3)
+    assert values["inbuf_mw"] == pytest.approx(2.88, rel=1e-3)
+    assert values["core_mw"] == pytest.approx(1.98, rel=1e-3)
+    assert values["outbuf_i_mw"] == pytest.approx(0.63, rel=1e-3)
+    assert values["outbuf_q_mw"] == pytest.approx(0.54, rel=1e-3)
+    assert values["total_mw"] == pytest.approx(6.75, rel=1e-3)
+
+
+def test_block_without_its_supply_current_fails(tmp_path, monkeypatch):
+    write_whole_ip(tmp_path, {name: value for name, value in BLOCK_MA.items() if name != "vcore"})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(sys, "argv", ["post.py", "blockpower"])
+    assert post.main() == 1
+
+
+def test_block_power_without_wave_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(sys, "argv", ["post.py", "blockpower"])
+    assert post.main() == 1
+
+
+# ----------------------------------------------------------------------------
+# Jitter estimate
+# ----------------------------------------------------------------------------
+def write_jitter_run(folder, density_latch=10e-9, density_output=20e-9):
+    """Divide-by-4 run with the latch-1 pair, and flat noise spectra."""
+    t = np.arange(0.0, 20e-9, 1e-12)
+    vco = 0.1 * np.sin(2 * np.pi * F_CLOCK * t)
+    phase = 2 * np.pi * F_CLOCK / 4 * t
+    vi = 0.6 * np.sin(phase)
+    vq = 0.6 * np.sin(phase - np.pi / 2)
+    ring = 0.8 * np.sin(phase - 0.2)
+    columns = [t, 0.9 + vco, 0.9 - vco, 1.5 + vi / 2, 1.5 - vi / 2, 1.5 + vq / 2, 1.5 - vq / 2,
+               1.2 + ring / 2, 1.2 - ring / 2]
+    header = "time v(vinp) v(vinn) v(outip) v(outin) v(outqp) v(outqn) v(xh.xdut.ringip) v(xh.xdut.ringin)"
+    np.savetxt(folder / "wave.txt", np.column_stack(columns), header=header, comments="")
+    frequency = np.logspace(6, 11, 101)
+    for name, density in (("latch", density_latch), ("output", density_output)):
+        np.savetxt(folder / f"noise_{name}.txt", np.column_stack([frequency, np.full_like(frequency, density)]),
+                   header="frequency onoise_spectrum", comments="")
+
+
+def test_jitter_is_band_noise_over_edge_slope(tmp_path, capsys):
+    write_jitter_run(tmp_path)
+    post.jitter_estimate(tmp_path)
+    values = figures(capsys.readouterr().out)
+    band = 100e9 - 10e6
+    f_out = F_CLOCK / 4
+    latch_s = 10e-9 * np.sqrt(band) / (2 * np.pi * f_out * 0.8)
+    output_s = 20e-9 * np.sqrt(band) / (2 * np.pi * f_out * 0.6)
+    assert values["jitter_latch_fs"] == pytest.approx(latch_s * 1e15, rel=2e-3)
+    assert values["jitter_output_fs"] == pytest.approx(output_s * 1e15, rel=2e-3)
+    floor = 10 * np.log10((2 * np.pi * f_out * output_s) ** 2 / f_out)
+    assert values["floor_output_dbc"] == pytest.approx(floor, abs=0.02)
+
+
+def test_jitter_without_a_noise_run_fails(tmp_path, monkeypatch):
+    write_jitter_run(tmp_path)
+    (tmp_path / "noise_output.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["post.py", "jitter"])
+    assert post.main() == 1
+
+
+def test_jitter_of_a_stuck_ip_fails(tmp_path, monkeypatch):
+    write_jitter_run(tmp_path)
+    data = np.loadtxt(tmp_path / "wave.txt", skiprows=1)
+    data[:, 3:7] = 1.5
+    header = (tmp_path / "wave.txt").read_text().splitlines()[0]
+    np.savetxt(tmp_path / "wave.txt", data, header=header, comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["post.py", "jitter"])
     assert post.main() == 1

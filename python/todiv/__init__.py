@@ -2,6 +2,6 @@
 # __init__.py         Todiv waveform and measurement package
 # ============================================================================
 from .errors import MeasureError, WaveformError
-from . import loop, measure, wave
+from . import jitter, loop, measure, wave
 
-__all__ = ["MeasureError", "WaveformError", "loop", "measure", "wave"]
+__all__ = ["MeasureError", "WaveformError", "jitter", "loop", "measure", "wave"]

@@ -96,6 +96,7 @@ class Run:
     tpd: float = 0.2e-9
     codes: list = field(default_factory=lambda: [(0.0, 4)])
     tstep: float = 10e-12
+    saved: list = field(default_factory=lambda: list(SAVED))
 
 
 def _pin(times_codes, bit, vdd, edge=50e-12):
@@ -133,14 +134,14 @@ def write_deck(folder, run, vdd):
     lines += [
         "Xh vdd vddl vddr 0 pdsrc b2src b1src b0src vinp vinn outip outin outqp outqn todiv_harness"
         f" fin={run.fin:.9g} vin_pp={run.vin_pp:.6g} tin={run.tin:.6g}",
-        ".save " + " ".join(SAVED),
+        ".save " + " ".join(run.saved),
         f".tran {run.tstep:.6g} {run.tstop:.6g}",
         ".control",
         "option num_threads=1",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {data} " + " ".join(SAVED),
+        f"wrdata {data} " + " ".join(run.saved),
         ".endc",
         ".end",
     ]

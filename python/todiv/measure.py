@@ -274,6 +274,18 @@ def judge(t, vin, vi, vq, t_pd, periods=8, ratio=4, period_tol=0.005,
 
 
 # ----------------------------------------------------------------------------
+# Supply pushing
+# ----------------------------------------------------------------------------
+def pushing(low, middle, high):
+    """Larger of the two supply steps' frequency moves, in % of middle."""
+    values = [float(value) for value in (low, middle, high)]
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise MeasureError(f"frequencies must be finite and positive, got {values}")
+    low, middle, high = values
+    return max(abs(middle - low), abs(high - middle)) / middle * 100
+
+
+# ----------------------------------------------------------------------------
 # Corners
 # ----------------------------------------------------------------------------
 def worst(values, sense):

@@ -8,11 +8,13 @@ import numpy as np
 from .errors import WaveformError
 
 
-def load(path, names=None):
+def load(path, names=None, scale="time"):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of numpy arrays keyed by column name. "time" is always
-    present. When names is given, only those columns are returned.
+    Returns a dict of numpy arrays keyed by column name. The scale column
+    ("time", "frequency" for a noise run or "v-sweep" for a DC sweep) is
+    always present and must increase. When names is given, only those
+    columns are returned.
     """
     path = Path(path)
     if isinstance(names, str):
@@ -33,9 +35,9 @@ def load(path, names=None):
 
     # header
     _, columns = lines[0]
-    if columns[0] != "time":
+    if columns[0] != scale:
         raise WaveformError(
-            f"{path}: header must start with a time column, "
+            f"{path}: header must start with a {scale} column, "
             f"found {columns[0]!r}")
     repeated = sorted({name for name in columns if columns.count(name) > 1})
     if repeated:
@@ -49,7 +51,7 @@ def load(path, names=None):
             raise WaveformError(
                 f"{path}: column {', '.join(missing)} missing from header "
                 f"({' '.join(columns)})")
-        wanted = ["time"] + [name for name in names if name != "time"]
+        wanted = [scale] + [name for name in names if name != scale]
 
     # rows
     rows = []
@@ -93,13 +95,13 @@ def load(path, names=None):
         raise WaveformError(
             f"{path}: {len(data)} distinct data row, at least 2 are needed")
 
-    # time order
+    # scale order
     backward = np.flatnonzero(np.diff(data[:, 0]) <= 0)
     if backward.size:
         row = backward[0] + 1
         raise WaveformError(
-            f"{path}: time does not increase at line {numbers[row]} "
-            f"({data[row, 0]:.6e} s after {data[row - 1, 0]:.6e} s)")
+            f"{path}: {scale} does not increase at line {numbers[row]} "
+            f"({data[row, 0]:.6e} after {data[row - 1, 0]:.6e})")
 
     return {name: np.ascontiguousarray(data[:, columns.index(name)])
             for name in wanted}

@@ -1,0 +1,152 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model.py          Ring model from block benches, against the transistors
+# ============================================================================
+import json
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from todiv import MeasureError, blocks, lock, model  # noqa: E402
+from todiv.bench import corner_vdd, environment, figure, guarded, note, simulate_all  # noqa: E402
+from todiv.quiet import quiet_sweep  # noqa: E402
+
+CLOCK_GHZ  = (0.3, 0.5, 0.7, 1.0, 1.4, 2.0, 2.45, 3.0, 3.5, 4.0, 5.0, 6.0, 8.0)
+GRID_GHZ   = tuple(float(f) for f in np.geomspace(0.6, 7.0, 28))
+MODEL_ROUNDS = 3
+# The transistor search starts from brackets this far either side of the
+# model's edges, which holds every case that model_agreement can pass.
+BRACKET    = 0.08
+POINTS     = 3
+ROUNDS     = 2
+
+
+# ----------------------------------------------------------------------------
+# Block benches at the corner
+# ----------------------------------------------------------------------------
+def block_figures(folder, vdd):
+    jobs = {
+        "latch":  lambda: blocks.latch_figures(folder / "latch", vdd),
+        "settle": lambda: blocks.settle_figures(folder / "settle", vdd),
+        "clock":  lambda: blocks.clock_gain(folder / "clock", vdd,
+                                            [ghz * 1e9 for ghz in CLOCK_GHZ]),
+        "quiet":  lambda: quiet_sweep(folder / "quiet", vdd),
+    }
+    for name in jobs:
+        (folder / name).mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def latch_of(figures, code):
+    latch = figures["latch"]
+    read = latch[f"gain_read_code{code}"]
+    half = latch[f"gain_half_code{code}"]
+    swing = latch[f"swing_read_code{code}"]
+    return model.Latch(
+        tau_s=1e-10,
+        gain=read,
+        swing_v=swing,
+        exponent=math.log2(read / half),
+        swing_exponent=math.log2(swing / latch[f"swing_half_code{code}"]),
+        steer_v=latch["steer_v"],
+        tail_a=latch["tail_ua"] * 1e-6,
+        bias_tau_s=figures["settle"]["tau_vbn_ns"] * 1e-9,
+    )
+
+
+# ----------------------------------------------------------------------------
+# Model sweep of every code
+# ----------------------------------------------------------------------------
+def model_windows(folder, figures):
+    clock = model.ClockPath(figures["clock"])
+    windows = {}
+    for code in range(8):
+        if code not in figures["quiet"]:
+            raise MeasureError(f"code {code} did not free-run, so its time constant is unknown")
+        latch = model.fit_tau(folder, latch_of(figures, code), figures["quiet"][code],
+                              name=f"fit{code}")
+        note(f"model code {code}: tau {latch.tau_s * 1e12:.1f} ps, gain {latch.gain:.2f}, "
+             f"exponent {latch.exponent:.2f}, swing {latch.swing_v * 1e3:.0f} mV, "
+             f"swing exponent {latch.swing_exponent:.2f}, "
+             f"free-running {figures['quiet'][code] / 1e6:.1f} MHz")
+        windows[code] = model.window(folder, latch, clock, f"code{code}", GRID_GHZ,
+                                     rounds=MODEL_ROUNDS, points=POINTS)
+    return windows
+
+
+# ----------------------------------------------------------------------------
+# Transistor edges on code 4
+# ----------------------------------------------------------------------------
+def transistor_edges(folder, vdd, model_low, model_high):
+    lower_guess = (model_low * (1 - BRACKET), model_low * (1 + BRACKET))
+    upper_guess = (model_high * (1 - BRACKET), model_high * (1 + BRACKET))
+
+    def verdicts(ghzs):
+        records = simulate_all(folder, [lock.trial_run(ghz) for ghz in ghzs], vdd,
+                               workers=2 * POINTS + 2)
+        return [lock.locked(ghz, record, "transistors: ") for ghz, record in zip(ghzs, records)]
+
+    lower, upper = lock.search(verdicts, lower_guess, upper_guess, points=POINTS,
+                               rounds=ROUNDS, label="transistors: ")
+    return lock.range_figures(lower, upper, lower_guess, upper_guess)
+
+
+def run():
+    folder = Path(environment("SIGNOFF_DIR"))
+    vdd = corner_vdd()
+    figures = block_figures(folder, vdd)
+    for name, value in sorted(figures["latch"].items()):
+        note(f"latch {name} = {value:.4g}")
+    for name, value in sorted(figures["settle"].items()):
+        note(f"bias {name} = {value:.4g}")
+    for hz, gain in sorted(figures["clock"].items()):
+        note(f"clock path at {hz / 1e9:.2f} GHz: {gain:.3f}")
+
+    windows = model_windows(folder, figures)
+    if windows[lock.CODE] is None:
+        raise MeasureError(f"the model does not lock on code {lock.CODE}")
+    for code, edges in windows.items():
+        if edges is None:
+            note(f"model code {code}: locks nowhere from {GRID_GHZ[0]:.2f} to {GRID_GHZ[-1]:.2f} GHz")
+        else:
+            centre = (edges[0] + edges[1]) / 2
+            note(f"model code {code}: locks from {edges[0]:.3f} to {edges[1]:.3f} GHz, "
+                 f"{(edges[1] - edges[0]) / centre * 100:.1f}% of its centre")
+    model_low, model_high = windows[lock.CODE]
+
+    # The summary is written before the transistor search and again after
+    # it, so that make model-corners can tabulate a corner whose search fails.
+    summary = {
+        "corner":      environment("SIGNOFF_CORNER"),
+        "free_mhz":    {code: hz / 1e6 for code, hz in figures["quiet"].items()},
+        "model_ghz":   windows,
+        "transistors": None,
+        "blocks":      {name: figures[name] for name in ("latch", "settle")},
+    }
+    record = folder / "model_windows.json"
+    record.write_text(json.dumps(summary, indent=1) + "\n")
+    found = transistor_edges(folder, vdd, model_low, model_high)
+    summary["transistors"] = [found["f_low_ghz"], found["f_high_ghz"]]
+    record.write_text(json.dumps(summary, indent=1) + "\n")
+    figure("model_low_ghz", model_low)
+    figure("model_high_ghz", model_high)
+    figure("f_low_ghz", found["f_low_ghz"])
+    figure("f_high_ghz", found["f_high_ghz"])
+    figure("resolution_pct", found["resolution_pct"])
+    figure("edge_error_pct", lock.edge_error_pct((model_low, model_high),
+                                                 (found["f_low_ghz"], found["f_high_ghz"])))
+
+
+def main():
+    return guarded("model", run)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

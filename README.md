@@ -108,6 +108,7 @@ The project needs these tools on PATH:
 | magic | the drawn core and its extraction, with the sky130A device generators and magicrc from $PDK_ROOT |
 | klayout | the kit's DRC deck, run by signoff, and the layout picture |
 | python3 | post scripts, search benches and tests |
+| verilator, c++ | the real-number model (model/), built by `make model` |
 
 ## 5. Benches
 
@@ -132,6 +133,10 @@ silent in a transient. The figure comes from the latch .noise run of
 | core | benches/core.sp with benches/post.py, the drawn core alone (below) | ratio, swing_mv |
 | quiet | band.py --quiet, no row (`make sweep`, `make coverage`) | free_mhz_code0 to 7 |
 | noise | benches/noise.sp, latch .noise, no row (`make noise`) | inoise_pa, sigma_ua |
+| gatetuned | benches/gatetuned.py, the pushing bench on the schematic core with the bank and with one gate-tuned PMOS per side (benches/gatetuned_latch.spice), whose gate is searched to the bank's code-4 frequency, no row (`make figures`) | pushing_bank_pct, pushing_gated_pct, vtune_v, free_bank_low_mhz to free_gated_high_mhz (each variant at vdd - 0.1, vdd, vdd + 0.1) |
+| inputcap | benches/inputcap.sp, AC admittance at vinp and vinn at 2.45 GHz, pd low, code 4, no row (`make figures`) | cin_diff_ff, rin_diff_ohm, cin_cmp_ff, cin_cmn_ff |
+| blockpower | benches/blockpower.sp on benches/todiv_split.spice, the typical run with one supply per block, no row (`make figures`) | ratio, bias_mw, inbuf_mw, core_mw, outbuf_i_mw, outbuf_q_mw, total_mw |
+| jitter | benches/jitter.sp with benches/post.py, .noise of a balanced copy of latch 1 and the I buffer against the edge slope of the typical run, an estimate, no row (`make figures`) | jitter_latch_fs, floor_latch_dbc, jitter_output_fs, floor_output_dbc |
 
 Division is judged by python/todiv on the last eight output periods. Every
 period must be four input periods within 0.5%, both outputs must swing at
@@ -160,6 +165,7 @@ doc/design_notes.rst.
 | `make coverage` | the quiet bench at ss and ff over 1.62, 1.8 and 1.98 V and -40, 27 and 85 C |
 | `make crossed` | benches/crossed.toml: typical, band, powerdown and stability at four crossed corners (ss with low passives, ff at 1.62 V with high passives, supply against temperature) |
 | `make noise` | the latch .noise run at tt, ss_hot and ff_cold |
+| `make figures` | the gatetuned, inputcap, blockpower and jitter benches at tt |
 
 ## 6. Layout
 
