@@ -64,21 +64,17 @@ def latch_of(figures, code):
 # ----------------------------------------------------------------------------
 # Model sweep of every code
 # ----------------------------------------------------------------------------
-def model_windows(folder, figures):
-    clock = model.ClockPath(figures["clock"])
-    windows = {}
-    for code in range(8):
-        if code not in figures["quiet"]:
-            raise MeasureError(f"code {code} did not free-run, so its time constant is unknown")
-        latch = model.fit_tau(folder, latch_of(figures, code), figures["quiet"][code],
-                              name=f"fit{code}")
-        note(f"model code {code}: tau {latch.tau_s * 1e12:.1f} ps, gain {latch.gain:.2f}, "
-             f"exponent {latch.exponent:.2f}, swing {latch.swing_v * 1e3:.0f} mV, "
-             f"swing exponent {latch.swing_exponent:.2f}, "
-             f"free-running {figures['quiet'][code] / 1e6:.1f} MHz")
-        windows[code] = model.window(folder, latch, clock, f"code{code}", GRID_GHZ,
-                                     rounds=MODEL_ROUNDS, points=POINTS)
-    return windows
+def model_window(folder, figures, clock, code):
+    if code not in figures["quiet"]:
+        raise MeasureError(f"code {code} did not free-run, so its time constant is unknown")
+    latch = model.fit_tau(folder, latch_of(figures, code), figures["quiet"][code],
+                          name=f"fit{code}")
+    note(f"model code {code}: tau {latch.tau_s * 1e12:.1f} ps, gain {latch.gain:.2f}, "
+         f"exponent {latch.exponent:.2f}, swing {latch.swing_v * 1e3:.0f} mV, "
+         f"swing exponent {latch.swing_exponent:.2f}, "
+         f"free-running {figures['quiet'][code] / 1e6:.1f} MHz")
+    return model.window(folder, latch, clock, f"code{code}", GRID_GHZ,
+                        rounds=MODEL_ROUNDS, points=POINTS)
 
 
 # ----------------------------------------------------------------------------
@@ -109,30 +105,46 @@ def run():
     for hz, gain in sorted(figures["clock"].items()):
         note(f"clock path at {hz / 1e9:.2f} GHz: {gain:.3f}")
 
-    windows = model_windows(folder, figures)
+    # Code 4 goes first, and the transistor search runs beside the sweep
+    # of the other codes.
+    clock = model.ClockPath(figures["clock"])
+    windows = {lock.CODE: model_window(folder, figures, clock, lock.CODE)}
     if windows[lock.CODE] is None:
         raise MeasureError(f"the model does not lock on code {lock.CODE}")
-    for code, edges in windows.items():
-        if edges is None:
-            note(f"model code {code}: locks nowhere from {GRID_GHZ[0]:.2f} to {GRID_GHZ[-1]:.2f} GHz")
-        else:
-            centre = (edges[0] + edges[1]) / 2
-            note(f"model code {code}: locks from {edges[0]:.3f} to {edges[1]:.3f} GHz, "
-                 f"{(edges[1] - edges[0]) / centre * 100:.1f}% of its centre")
     model_low, model_high = windows[lock.CODE]
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        search = pool.submit(transistor_edges, folder, vdd, model_low, model_high)
+        # Another code's failure is tabulated, because only code 4 feeds a row.
+        for code in range(8):
+            if code != lock.CODE:
+                try:
+                    windows[code] = model_window(folder, figures, clock, code)
+                except MeasureError as error:
+                    note(f"model code {code}: no window ({error})")
+                    windows[code] = None
+        for code in range(8):
+            edges = windows[code]
+            if edges is None:
+                note(f"model code {code}: locks nowhere from {GRID_GHZ[0]:.2f} to "
+                     f"{GRID_GHZ[-1]:.2f} GHz")
+            else:
+                centre = (edges[0] + edges[1]) / 2
+                note(f"model code {code}: locks from {edges[0]:.3f} to {edges[1]:.3f} GHz, "
+                     f"{(edges[1] - edges[0]) / centre * 100:.1f}% of its centre")
 
-    # The summary is written before the transistor search and again after
-    # it, so that make model-corners can tabulate a corner whose search fails.
-    summary = {
-        "corner":      environment("SIGNOFF_CORNER"),
-        "free_mhz":    {code: hz / 1e6 for code, hz in figures["quiet"].items()},
-        "model_ghz":   windows,
-        "transistors": None,
-        "blocks":      {name: figures[name] for name in ("latch", "settle")},
-    }
-    record = folder / "model_windows.json"
-    record.write_text(json.dumps(summary, indent=1) + "\n")
-    found = transistor_edges(folder, vdd, model_low, model_high)
+        # The summary is written before the transistor edges are known and
+        # again after, so that make model-corners can tabulate a corner
+        # whose search fails.
+        summary = {
+            "corner":      environment("SIGNOFF_CORNER"),
+            "free_mhz":    {code: hz / 1e6 for code, hz in figures["quiet"].items()},
+            "model_ghz":   {code: windows[code] for code in range(8)},
+            "transistors": None,
+            "blocks":      {name: figures[name] for name in ("latch", "settle")},
+        }
+        record = folder / "model_windows.json"
+        record.write_text(json.dumps(summary, indent=1) + "\n")
+        found = search.result()
     summary["transistors"] = [found["f_low_ghz"], found["f_high_ghz"]]
     record.write_text(json.dumps(summary, indent=1) + "\n")
     figure("model_low_ghz", model_low)

@@ -714,3 +714,124 @@ The I output figure is pessimistic because the buffer's small-signal gain
 at the balanced point exceeds its large-signal gain through an edge. The
 balanced point also holds for only part of each edge, and noise that
 wanders over many periods below 10 MHz is left out.
+
+19. Real-number model and its agreement
+=======================================
+
+model/todiv_model.sv is the four-latch ring of real-number latches
+(model/todiv_latch_rn.sv), stepped by a C++ harness under Verilator
+(``make model``). Each latch relaxes with one time constant tau toward
+
+    target = S(a) tanh(A(a) v / S(a)),  A(a) = A a^p,  S(a) = S a^s
+
+where v is the previous latch's differential output, a the share of the
+tail that the clock pair steers into the latch, A and S the gain and the
+settled swing with the whole tail, and p and s the powers that take them
+to their values at half the tail. The share is
+0.5 (1 + tanh(atanh(0.8) vk / steer_v)), with vk the clock at the
+clock-pair gates, which is the VCO's differential amplitude times the clock
+path's gain at the input frequency. The tail current rises after pd with
+the settling constant of vbn, and the ring starts from seeded Gaussian
+currents of 1.0 uA at 10 ps steps across each latch's loads, as in the
+transistor benches. Each code's tau is fitted so that the model's quiet
+ring runs at the transistors' quiet frequency of that code. The quiet ring
+is autonomous, so its frequency scales exactly with 1/tau.
+
+The model bench (benches/model.py) runs the latch slice, the bias settling,
+the clock path's AC gain and the quiet sweep at its corner, builds each
+code's parameters from them, and sweeps the model's input frequency on a
+28-point grid from 0.6 to 7 GHz, then three rounds of bracket search on
+each code's window. Lock is judged by the same python/todiv judge over the
+same window as the lockrange bench (60 output periods after 25 ns of
+acquisition). It then searches the transistors' code-4 edges with the
+lockrange trials, from brackets 8% either side of the model's edges, in two
+rounds of three trials an edge.
+
+The model's time step was set by a convergence check on the tt parameters:
+code 4's upper edge moved from 3.662 to 3.652 and 3.647 GHz at 1, 0.5 and
+0.25 ps, and the lower edge by under 0.2%, so the bench steps at 0.5 ps.
+
+**Attempts at model_agreement.** The three attempts below differ only in
+how the latch's target follows the share of the tail. Attempts 1 and 2
+were run on the tt block figures of the latch bench with the model alone,
+against the edges of the lockrange bench in the CI run at commit b732921
+(1.37 and 3.46 GHz). Attempt 3 is the model bench itself.
+
+=======  ========================================  ==============  ==============  =====
+Attempt  Latch target                              Model edges     Transistors     Error
+                                                   (GHz)           (GHz)
+=======  ========================================  ==============  ==============  =====
+1        swing in proportion to the share (s = 1),  1.369 / 3.856   1.37 / 3.46     11.5%
+         gain and swing at the latch's own
+         output common mode
+2        attempt 1 with tau scaled by the step      1.215 / 4.573   1.37 / 3.46     32%
+         response of the slice at the whole tail
+         (0.72) and with none (1.11)
+3        s from the settled swing at half the tail, 1.297 / 3.663   1.375 / 3.471   5.66%
+         gain and swing with the whole tail at the
+         latch output's mean common mode under the
+         clock
+=======  ========================================  ==============  ==============  =====
+
+Attempt 1 matched the lower edge, but the model locked 11.5% above the
+transistors' upper edge. A DC sweep of the slice showed why part of the
+gap opens: at half the tail the sense pair saturates at 0.43 V, not half
+of the 1.15 V that the whole tail gives, because the PMOS loads stiffen as
+their current grows. A linear swing therefore gave the quiet ring too much
+amplitude. Attempt 2 took the time constants of the slice's step responses
+at the whole tail and at none and widened the window at both ends, so the
+step response is not the time constant that sets the edges. Attempt 3
+measures the swing at half the tail, and takes the gain and swing with the
+whole tail at the common mode that a reading latch's input holds in the
+ring (1.562 V on code 4 at tt, the mean of latch 1's outputs in the
+clocked slice, against 1.308 V at its own read-phase common mode). That
+lowers the gain from 5.21 to 5.09. The attempt-3 figure is from
+``signoff sim signoff/todiv.toml model --corner tt --samples 0`` on the
+tree of commit d558dbb with a 1 ps model step, before the 0.5 ps step.
+
+The model's window is wider than the transistors' at both ends by about
+the same share, which points at too much loop gain or injection in the
+model. Two known approximations remain. The clock path is the small-signal
+AC gain at the quiet operating point, while the large-signal clock on the
+gates in a transistor trial at 3.4 GHz was 0.488 V, 10% under the AC
+figure. A weaker clock raises both edges, which brings the lower edge in
+and pushes the upper one out. The latch figures come from the schematic
+slice, while the ring is the extracted core. model_agreement stays in
+signoff/pending as unmet, with the figure of the CI run.
+
+20. Planted fault of the model
+==============================
+
+The fault that moves the model is a slip in todiv_bias: XMpvbn, the PMOS
+that feeds the vbn diode, copied at the size of XMtail below it (12
+fingers of 1 um in place of 4 um). Every tail mirrored from vbn follows
+the diode down, so the latch gain, its swing and the quiet frequency all
+fall, and the model's code-4 window moves with them. The model and the
+transistors move together, so the fault is aimed at divide_typical
+(tests/faults/vbn_mirror_sized_as_tail.patch). The slips below were tried
+first with ``signoff sim signoff/todiv.toml typical --corner tt --samples
+0`` (and the pushing and quiet benches) on patched copies of commit
+31a42e3.
+
+=====================================  =======  ==========  =============  ===========
+Slip                                   Ratio    Power       Quiet code 4   Caught
+=====================================  =======  ==========  =============  ===========
+none                                   3.9999   6.44 mW     970.6 MHz      (no fault)
+bank bit 2 sized as 2 units            3.9999   6.41 mW     837.2 MHz      no
+bank bit 2 gates on the band2 pin      3.9999   6.34 mW     not run        no
+core tails on vbin in place of vbn     3.5124   9.59 mW     875.8 MHz      yes
+XMpvbn sized as XMtail                 127.4    2.81 mW     781.1 MHz      yes, chosen
+=====================================  =======  ==========  =============  ===========
+
+Bank bit 2 sized as 2 units moved code 4 to 837 MHz, level with code 2,
+and the code still divides 2.45 GHz, because its window spans about 85%
+of its centre. Its patch is kept in tests/faults/tried/ as the record of
+that try, and it is no [[fault]] entry. With bit 2's gates on the band2
+pin, code 4 keeps only the base load of code 0, which also divides 2.45
+GHz. The vbin slip was caught but not chosen, because it is a top-level
+wiring slip that the latch and bias benches, which set the model's
+parameters, would not see. With the chosen slip the mirror's diode takes
+39 uA in place of 118 uA, vbn falls from 0.816 to 0.736 V, the input
+buffer tail from 1.45 to 0.49 mA, and the ring no longer regenerates
+under the clock (8 mV p-p at the latch outputs), so the ratio is 127.
+Codes 5 to 7 no longer free-run.

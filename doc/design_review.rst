@@ -11,9 +11,7 @@ Todiv design review record
 
 The architecture was reviewed before any circuit was drawn. Every finding below came
 with a failing case worked through by hand. The table gives that case, its
-severity, the change made, and the test or run that covers it now. Where the
-covering run belongs to a later stage, the table names the open item of
-``signoff/pending`` that holds it.
+severity, the change made, and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -64,8 +62,10 @@ covering run belongs to a later stage, the table names the open item of
        transistors together, so model_agreement cannot see it.
      - Serious
      - The fault is aimed at divide_typical and the model bench prints its
-       code-4 edges.
-     - Later stage, open item ``model_fault``
+       code-4 edges. Bank bit 2 sized as 2 units was tried and still
+       divides, so the planted slip is the vbn mirror sized as the tail
+       device below it (design notes, section 20).
+     - [[fault]] vbn_mirror_sized_as_tail, fails spec:divide_typical
    * - R6
      - A ring free-running within 3 MHz of a quarter rate passes a period
        and ratio test.
@@ -87,8 +87,8 @@ covering run belongs to a later stage, the table names the open item of
        the model judged lock over another window.
      - Minor
      - The model starts from the benches' seeded perturbation and uses the
-       same Python judge.
-     - Later stage, open items ``model`` and ``todiv:spec:model_agreement``
+       same Python judge over the same 60 periods.
+     - model bench (model_agreement); ``tests/test_model.py``
    * - R9
      - Biased dummy pairs and clock rectification put the supply near
        3.6 mA against a 2.4 mA budget.
@@ -173,10 +173,12 @@ division, is the wake row at every corner.
      - Code 4 at tt locks from 1.19 to 3.65 GHz, so bank bit 2 sized as 2
        units may still divide 2.45 GHz and pass divide_typical.
      - Minor
-     - The fault is tried first with ``signoff sim`` on a patched copy, and
-       another slip that moves the model's code-4 edges is chosen if no
-       locked row catches it.
-     - Later stage, open item ``model_fault``
+     - Tried on a patched copy, bank bit 2 as 2 units moved code 4 to
+       837 MHz and still divided 2.45 GHz, so it is not an entry. The
+       planted slip gives the vbn mirror the size of the tail device below
+       it, which cuts every tail and fails divide_typical with a ratio of
+       127 (design notes, section 20).
+     - [[fault]] vbn_mirror_sized_as_tail
    * - S4
      - Extraction adds wiring capacitance and lowers every free-running
        frequency. ss_cold already used code 7 at 811 MHz, 12.3% under the
@@ -196,8 +198,9 @@ division, is the wake row at every corner.
      - The always-on base of each load is a 3 kohm poly resistor, so only
        the bank follows the supply. Pushing fell to 4.4% (design notes,
        section 14).
-     - supply_pushing; the gate-tuned comparison bench of the later stage
-       (open item ``datasheet``)
+     - supply_pushing; the gatetuned bench, which gives 4.3% for the bank
+       against 8.0% for one gate-tuned PMOS on the same schematic ring
+       (datasheet, section 9)
    * - X1
      - The locked corners pair ss with high resistors and capacitors and ff
        with low ones, and supply with temperature. A part between them

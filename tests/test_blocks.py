@@ -91,36 +91,44 @@ def approach(tau=TAU):
     return np.where(T < START, 0.0, FINAL * (1 - np.exp(-(T - START) / tau)))
 
 
-def test_settling_of_known_exponential():
-    tau, t99, final = blocks.settling(T, approach(), START, final_span=10e-9)
+def test_settle_time_of_known_exponential():
+    t99, final = blocks.settle_time(T, approach(), START, final_span=10e-9)
 
-    assert tau == pytest.approx(TAU, rel=0.01)
     assert t99 == pytest.approx(TAU * math.log(100), abs=20e-12)
     assert final == pytest.approx(FINAL, rel=1e-4)
 
 
-def test_averaging_keeps_time_constant_under_ripple():
+def test_settle_time_of_ringing_line_takes_its_last_exit():
+    # A damped ring leaves the 1 % band for the last time a little before
+    # 4.6 decay constants, where its envelope enters the band.
+    ring = np.where(T < START, 0.0,
+                    FINAL * (1 - np.exp(-(T - START) / TAU) * np.cos(2 * np.pi * 1e9 * (T - START))))
+    t99, _ = blocks.settle_time(T, ring, START, final_span=10e-9)
+
+    assert 3.5 * TAU < t99 <= TAU * math.log(100) + 20e-12
+
+
+def test_averaging_keeps_the_final_value_under_ripple():
     ripple = 0.02 * np.sin(2 * np.pi * 0.6125e9 * T)
     t, v = blocks.moving_average(T, approach(1e-9) + ripple, 1 / 0.6125e9)
-    tau, _, _ = blocks.settling(t, v, START, final_span=10e-9)
 
-    assert tau == pytest.approx(1e-9, rel=0.03)
+    assert np.mean(v[t >= t[-1] - 10e-9]) == pytest.approx(FINAL, abs=1e-3)
 
 
-def test_settling_without_step_fails():
+def test_settle_time_without_step_fails():
     with pytest.raises(MeasureError, match="no step"):
-        blocks.settling(T, np.full(T.size, FINAL), START, final_span=10e-9)
+        blocks.settle_time(T, np.full(T.size, FINAL), START, final_span=10e-9)
 
 
-def test_settling_of_growing_error_fails():
+def test_settle_time_of_growing_error_fails():
     v = np.where(T < START, 0.0, 1e-3 * np.exp((T - START) / 5e-9))
     with pytest.raises(MeasureError):
-        blocks.settling(T, v, START, final_span=10e-9)
+        blocks.settle_time(T, v, START, final_span=10e-9)
 
 
-def test_settling_needs_final_span():
+def test_settle_time_needs_final_span():
     with pytest.raises(MeasureError, match="final span"):
-        blocks.settling(T, approach(), 35e-9, final_span=10e-9)
+        blocks.settle_time(T, approach(), 35e-9, final_span=10e-9)
 
 
 # ----------------------------------------------------------------------------

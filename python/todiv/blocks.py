@@ -97,24 +97,23 @@ def steer_voltage(vk, share, level=STEER_SHARE):
 def moving_average(t, v, window):
     """Mean of v over a window centred on each point of a uniform grid."""
     t, v = _checked("average", t, v)
-    step = min(window / 20, float(np.min(np.diff(t))) * 4)
+    step = window / 50
     grid = np.arange(t[0], t[-1], step)
     resampled = np.interp(grid, t, v)
     count = max(int(round(window / step)), 1)
     if count >= grid.size:
         raise MeasureError(f"average: window {window:.3g} s is longer than the record")
-    kernel = np.ones(count) / count
+    # running sum, so that the cost does not grow with the window
+    total = np.concatenate(([0.0], np.cumsum(resampled)))
     centres = grid[:grid.size - count + 1] + (count - 1) * step / 2
-    return centres, np.convolve(resampled, kernel, mode="valid")
+    return centres, (total[count:] - total[:-count]) / count
 
 
-def settling(t, v, start, final_span, upper=0.1, lower=0.02):
-    """Time constant, 1 % time and final value of a step at start.
+def settle_time(t, v, start, final_span, limit=0.01):
+    """Time from start after which v stays within limit of its final step.
 
-    The final value is the mean of the last final_span seconds. The time
-    constant comes from a straight-line fit of log|v - final| over the part
-    of the approach between upper and lower of the step, after the last
-    time that the error exceeded upper. The 1 % time counts from start.
+    The final value is the mean of v over the last final_span seconds.
+    Returns the time and the final value.
     """
     t, v = _checked("settling", t, v, points=10)
     if not start < t[-1] - final_span:
@@ -124,28 +123,15 @@ def settling(t, v, start, final_span, upper=0.1, lower=0.02):
     step = final - initial
     if abs(step) < 1e-6:
         raise MeasureError("settling: no step between the start and the final value")
-    error = np.abs(v - final) / abs(step)
     inside = (t >= start) & (t < t[-1] - final_span)
+    index = np.flatnonzero(inside & (np.abs(v - final) > limit * abs(step)))
+    if index.size == 0:
+        raise MeasureError(f"settling: error never exceeds {limit:.3g} of the step")
+    if index[-1] + 1 >= t.size or not inside[index[-1] + 1]:
+        raise MeasureError(f"settling: still outside {limit:.3g} of the step "
+                           "where the final value is taken")
+    return float(t[index[-1] + 1] - start), final
 
-    def settled(limit):
-        index = np.flatnonzero(inside & (error > limit))
-        if index.size == 0:
-            raise MeasureError(f"settling: error never exceeds {limit:.3g} of the step")
-        if index[-1] + 1 >= t.size or not inside[index[-1] + 1]:
-            raise MeasureError(f"settling: still outside {limit:.3g} of the step "
-                               "where the final value is taken")
-        return index[-1] + 1
-
-    t99 = float(t[settled(0.01)] - start)
-    window = inside & (error > lower)
-    window[:settled(upper)] = False
-    if np.count_nonzero(window) < 5:
-        raise MeasureError(f"settling: {np.count_nonzero(window)} points between "
-                           f"{upper:.3g} and {lower:.3g} of the step, 5 are needed")
-    slope = np.polyfit(t[window], np.log(error[window]), 1)[0]
-    if slope >= 0:
-        raise MeasureError("settling: the error does not decay")
-    return -1.0 / slope, t99, final
 
 
 def period_peaks(t, v, period, span):
@@ -534,18 +520,18 @@ def settle_figures(folder, vdd):
     run_ngspice(deck, data)
     record = wave.load(data, list(SETTLE_NODES.values()))
 
-    # The running ring ripples every bias line at the output rate and its
-    # harmonics, so the fit reads each line averaged over one output period.
-    # Averaging keeps the time constant of an exponential tail. The 1 % time
-    # is read from the line itself, whose ripple stays inside the 1 % band.
+    # vck and vbin overshoot and ring at the fast corners, so no exponential
+    # fits their approach. Each line's settling constant is therefore its 1 %
+    # time over ln(100), the constant of an exponential that settles at the
+    # same time. The final value is read from the line averaged over one
+    # output period, because the running ring ripples every bias line.
     figures = {}
     for name, column in SETTLE_NODES.items():
-        t, v = moving_average(record["time"], record[column], 4 / run.fin)
-        tau, _, final = settling(t, v, SETTLE_TPD, final_span=SETTLE_FINAL)
-        _, t99, _ = settling(record["time"], record[column], SETTLE_TPD, final_span=SETTLE_FINAL)
-        figures[f"tau_{name}_ns"] = tau * 1e9
+        t, mean = moving_average(record["time"], record[column], 4 / run.fin)
+        t99, _ = settle_time(record["time"], record[column], SETTLE_TPD, SETTLE_FINAL)
+        figures[f"tau_{name}_ns"] = t99 / math.log(100) * 1e9
         figures[f"t99_{name}_ns"] = t99 * 1e9
-        figures[f"final_{name}_v"] = final
+        figures[f"final_{name}_v"] = float(np.mean(mean[t >= t[-1] - SETTLE_FINAL]))
     return figures
 
 

@@ -1,0 +1,294 @@
+.. ============================================================================
+.. datasheet.rst          Todiv datasheet
+.. ============================================================================
+
+=====================================================
+Todiv, divide-by-4 quadrature prescaler for 2.4 GHz
+=====================================================
+
+1. Description
+==============
+
+Todiv divides the 2.3 to 2.6 GHz differential output of a VCO by four into
+quadrature CML outputs, I and Q, for the synthesizer of a low-power radio on
+SKY130 (sky130A). It runs from one 1.62 to 1.98 V supply over -40 to 85 C,
+draws 6.4 mW at 2.45 GHz, and divides correctly within 11 ns of power-down
+release, so the synthesizer can be power cycled packet by packet.
+
+The core is a ring of four dynamic CML latches with one inversion. Each latch
+is a differential pair with no cross-coupled pair, so it has one dominant
+pole. The two latches of a pair share one mirrored tail, which a clock pair
+steers to the latch that reads, so the read current is the tail current at
+every corner and input amplitude. Latches 1 and 3 read on the same clock
+phase, one input period apart, and give I and Q, so the clock's duty cycle
+does not enter the quadrature error.
+
+Each latch load is a 3 kohm poly base beside a 1, 2 and 4 unit PMOS bank.
+An enabled bank device has its gate at ground, a disabled one at the supply,
+so the 3-bit band code changes the load's beta and every enabled device keeps
+its full overdrive. Only the bank's share of the load follows the supply,
+which holds supply pushing to 4.4% per 100 mV, against 8.0% for the same
+ring tuned by one PMOS gate voltage (section 9).
+
+The block diagram below shows the four blocks. The core is drawn (section
+12), and the input buffer, the output buffers and the bias block are
+schematics.
+
+::
+
+                 vdd                                            vdd
+                  |                                              |
+ vcop ---+   +-----------+  ckp  +----------------------+ ringi +-----------+
+         +-->| todiv_    |------>| todiv_core           |------>| todiv_    |--> outip
+ vcon ---+   | inbuf     |  ckn  |  latch 1 -> latch 2  |       | outbuf I  |--> outin
+             | pair, MIM |------>|     ^          |     | ringq +-----------+
+             +-----------+       |  latch 4 <- latch 3  |------>| todiv_    |--> outqp
+                   ^  ^          |  (inverting link)    |       | outbuf Q  |--> outqn
+                   |  | vck,vbin +----------------------+       +-----------+
+ iref ---+   +-----------+   vbn      ^ vbn  ^ bk2..bk0              ^ vbn
+ pd -----+-->| todiv_    |------------+------+-----------------------+
+ band2:0 +-->| bias      |
+             +-----------+
+
+2. Pins
+=======
+
+The top level (spice/todiv.spice) has the pins below.
+
+================  =========  ===========================================================
+Pin               Direction  Description
+================  =========  ===========================================================
+vdd, vss          supply     1.62 to 1.98 V
+vcop, vcon        input      VCO signal, AC coupled inside, 400 mV p-p differential
+                             nominal behind 100 ohm differential
+iref              input      50 uA reference current sunk into the IP
+pd                input      power-down, active high, CMOS
+band2 to band0    input      band code, CMOS, static
+outip, outin      output     I output, CML, each pair loaded by the next divider's input
+outqp, outqn      output     Q output, lagging I by 90 degrees
+================  =========  ===========================================================
+
+3. Operating conditions
+=======================
+
+Every figure of this datasheet holds under the conditions below. The five
+corners of sign-off pair the slow process with high resistors and
+capacitors, and the fast process with low ones.
+
+=======================  ==========================================================
+Condition                Value
+=======================  ==========================================================
+Supply                   1.62 to 1.98 V
+Temperature              -40 to 85 C
+Input frequency          2.30 to 2.60 GHz
+Input amplitude          400 mV p-p differential behind 100 ohm (200 mV, stretch)
+Reference                50 uA into iref
+Output load              one todiv_inbuf per output pair, on its own supply
+Corners                  tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
+                         85 C), ff_cold (1.98 V, -40 C), ff_hot (1.98 V, 85 C)
+=======================  ==========================================================
+
+4. Electrical characteristics
+=============================
+
+The table below gives every row of the specification with its limit, its
+worst figure and the corner of that figure. Every transistor figure
+simulates the drawn core from its extraction, with the buffers and the bias
+on their schematics and the routes between blocks as estimated wire loads.
+The model figure compares the real-number model with those transistors.
+Every figure comes from the whole sign-off run of ``.ci/run`` on a fresh
+clone of commit @CI@, called the CI run below.
+
+==========================  ===========================  =================  ======================  =================
+Parameter                   Limit                        Worst figure       Where                   Source
+==========================  ===========================  =================  ======================  =================
+Division ratio, typical     3.99 to 4.01                 @ratio@            tt, code 4, 2.45 GHz    extracted core
+Output swing, every corner  at least 300 mV p-p diff.    @swing@            @swingwhere@            extracted core
+Wake from pd release        at most 30 ns                @wake@             @wakewhere@             extracted core
+Locking range, code 4       at least 25% of centre       @lock@             tt                      extracted core
+Quadrature error            within 4 deg, mean -/+ 3     @quad@             tt, 30 samples          extracted core
+                            sigma
+Supply pushing, code 4      at most 12% per 100 mV       @push@             tt, 1.7 to 1.9 V        extracted core
+Power, 2.45 GHz             at most 10 mW                @power@            tt                      extracted core
+Power-down current          at most 2 uA                 @pdcur@            ff_hot                  extracted core
+Bias loop phase margin      at least 45 deg              @margin@           @marginwhere@           extracted core
+Model locking edges         within 5%                    @model@            tt, code 4              model against
+                                                                                                    extracted core
+Output swing, 200 mV input  at least 300 mV (stretch)    @small@            @smallwhere@            extracted core
+==========================  ===========================  =================  ======================  =================
+
+@modelnote@
+
+5. Band codes
+=============
+
+The band code is chosen at each corner by the band search, which takes the
+code whose quiet free-running frequency is nearest 925 MHz and checks it at
+2.30, 2.45 and 2.60 GHz. The quiet ring shares each tail between two
+latches, while under the clock the reading latch takes all of it and runs
+slower, so a code that free-runs near 925 MHz locks around 2.45 GHz. The
+table below gives the quiet frequency of every code in MHz, on the extracted
+core, from the model bench runs of ``make model-corners`` at commit @MC@.
+
+@freetable@
+
+The band search of the CI run chose the codes below.
+
+=======  ====  ======================
+Corner   Code  Quiet frequency (MHz)
+=======  ====  ======================
+@codetable@
+=======  ====  ======================
+
+.. include:: model_windows.rst
+
+6. Power
+========
+
+The table below gives the power of each block at tt with a 2.45 GHz input
+on code 4, from the blockpower bench (``make figures`` at commit @FIG@),
+which runs the typical deck with one supply per block. The input buffer
+takes the largest share, because it drives the clock lines of both pairs
+at 2.6 GHz with a 1 kohm load.
+
+=================  ========
+Block              Power
+=================  ========
+todiv_bias         @pbias@
+todiv_inbuf        @pin@
+todiv_core         @pcore@
+todiv_outbuf, I    @pouti@
+todiv_outbuf, Q    @poutq@
+Total              @ptotal@
+=================  ========
+
+With pd high the supply current is @pdcur@ at ff_hot (CI run), with the
+reference excluded.
+
+7. Input
+========
+
+The input admittance at 2.45 GHz below comes from an AC run of the whole IP
+with pd low, code 4 and the quiet ring at its operating point (inputcap
+bench, ``make figures`` at commit @FIG@). The differential figures are
+half the difference of the input currents over vinp - vinn.
+
+===============================  ========
+Figure                           Value
+===============================  ========
+Differential capacitance         @cdiff@
+Differential resistance          @rdiff@
+Common-mode capacitance, vinp    @ccmp@
+Common-mode capacitance, vinn    @ccmn@
+===============================  ========
+
+8. Noise
+========
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the added jitter below is an estimate, not a simulation of
+the clocked circuit. The jitter bench (``make figures`` at commit @FIG@)
+runs .noise on a copy of latch 1 and the I output buffer held at the
+balanced point with the whole tail, integrates the output noise from 10 MHz
+to 100 GHz, and divides it by the mean edge slope of the same node in the
+typical run. The floor assumes white jitter sampled once per output period.
+
+================  ==========  ===========  ==========  ==============
+Node              Noise rms   Edge slope   Jitter      Floor at 612.5
+                                                       MHz
+================  ==========  ===========  ==========  ==============
+@jittertable@
+================  ==========  ===========  ==========  ==============
+
+The I output figure is pessimistic, because the buffer's small-signal gain
+at the balanced point exceeds its gain through an edge.
+
+9. Supply pushing against gate tuning
+=====================================
+
+The gatetuned bench (``make figures`` at commit @FIG@) runs the pushing
+bench on two copies of the schematic core that differ only in the latch
+load, one with the product bank on code 4 and one with a single PMOS of
+all seven units per side, whose gate is held at a fixed voltage from
+ground while the supply steps. The gate voltage was searched to the bank's
+frequency at 1.8 V. The table below gives both, beside the product's row
+figure on the extracted core.
+
+================================  =====================================  ========
+Load                              Quiet code 4 at 1.7 / 1.8 / 1.9 V      Pushing
+================================  =====================================  ========
+@pushtable@
+================================  =====================================  ========
+
+The schematic core carries none of the extracted wiring, so it runs about
+50% faster than the drawn core. The bank's pushing on it is within 0.1
+point of the extracted figure.
+
+10. Real-number model
+=====================
+
+model/todiv_model.sv models the ring as four real-number latches under
+Verilator (``make model``). Each latch relaxes with one time constant toward
+a clock-steered, saturating function of the previous latch's output. Its
+time constant comes from the code's quiet free-running frequency, its gain
+and swing from the latch bench at the whole tail and at half of it, the
+clock's steering from the clock path's gain and the clock pair's steering
+voltage, and the tail's rise after pd from the settling constant of vbn.
+The ring starts from the seeded perturbation of the transistor benches, and
+lock is judged by the same measurement over the same 60 output periods.
+The model bench (benches/model.py) runs those block benches at its corner,
+sweeps every code, and searches the transistors' code-4 edges again. The
+design notes (section 19) give the model's equations and the attempts at
+its agreement.
+
+The parameters of code 4 at each corner, from the runs of ``make
+model-corners`` at commit @MC@, are given below.
+
+@paramtable@
+
+11. Curves
+==========
+
+The curves below are generated by doc/curves.py (``make curves``) from the
+runs named on each. Each says whether it comes from the extracted core,
+the schematic or the model.
+
+.. image:: curves/free_running.png
+.. image:: curves/lock_windows.png
+.. image:: curves/wake.png
+.. image:: curves/quadrature.png
+.. image:: curves/pushing.png
+
+12. Layout
+==========
+
+The core is drawn by layout/todiv_core.tcl from the kit's device generators
+and measures 41.65 um by 46.04 um (1917.6 um2). Latches 1 and 2 sit over
+latches 4 and 3 around a middle band that holds the steered clock pairs and
+the tails. Sense pairs and clock pairs are common-centroid, the tails form
+a cross-coupled quad, the load units of each latch alternate between its
+two outputs, and every array has dummies at its ends. The inverting
+crossing is on the link from latch 4 to latch 1, and the link from latch 2
+to latch 3 carries a matched double crossing, so that the I and Q nets
+carry the same wiring. The table below gives the core's sign-off in the CI
+run (signoff/todiv_core.toml).
+
+=====================================================  ===============================
+Item                                                   Result
+=====================================================  ===============================
+DRC, the kit's KLayout deck and Magic's full rules     @drc@
+LVS                                                    @lvs@
+Extracted wiring                                       @wiring@
+Core alone at tt, code 4, 2.45 GHz                     @core@
+=====================================================  ===============================
+
+.. image:: todiv_core_layout.png
+
+The picture is generated from the GDS by ``make layout-png``.
+
+13. Design review
+=================
+
+The findings of the architecture review and of the review of the first
+cut, each with its failing case, fix and covering run, are kept in
+doc/design_review.rst.
