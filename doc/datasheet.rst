@@ -146,7 +146,7 @@ Corner   Code  Quiet frequency (MHz)
 ========
 
 The table below gives the power of each block at tt with a 2.45 GHz input
-on code 4, from the blockpower bench (``make figures`` at commit @FIG@),
+on code 4, from the blockpower bench (``make figures`` at commit d558dbb),
 which runs the typical deck with one supply per block. The input buffer
 takes the largest share, because it drives the clock lines of both pairs
 at 2.6 GHz with a 1 kohm load.
@@ -154,12 +154,12 @@ at 2.6 GHz with a 1 kohm load.
 =================  ========
 Block              Power
 =================  ========
-todiv_bias         @pbias@
-todiv_inbuf        @pin@
-todiv_core         @pcore@
-todiv_outbuf, I    @pouti@
-todiv_outbuf, Q    @poutq@
-Total              @ptotal@
+todiv_bias         0.706 mW
+todiv_inbuf        2.640 mW
+todiv_core         1.764 mW
+todiv_outbuf, I    0.664 mW
+todiv_outbuf, Q    0.664 mW
+Total              6.438 mW
 =================  ========
 
 With pd high the supply current is @pdcur@ at ff_hot (CI run), with the
@@ -170,16 +170,16 @@ reference excluded.
 
 The input admittance at 2.45 GHz below comes from an AC run of the whole IP
 with pd low, code 4 and the quiet ring at its operating point (inputcap
-bench, ``make figures`` at commit @FIG@). The differential figures are
+bench, ``make figures`` at commit d558dbb). The differential figures are
 half the difference of the input currents over vinp - vinn.
 
 ===============================  ========
 Figure                           Value
 ===============================  ========
-Differential capacitance         @cdiff@
-Differential resistance          @rdiff@
-Common-mode capacitance, vinp    @ccmp@
-Common-mode capacitance, vinn    @ccmn@
+Differential capacitance         56.9 fF
+Differential resistance          2405 ohm
+Common-mode capacitance, vinp    53.5 fF
+Common-mode capacitance, vinn    53.4 fF
 ===============================  ========
 
 8. Noise
@@ -187,7 +187,7 @@ Common-mode capacitance, vinn    @ccmn@
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the added jitter below is an estimate, not a simulation of
-the clocked circuit. The jitter bench (``make figures`` at commit @FIG@)
+the clocked circuit. The jitter bench (``make figures`` at commit d558dbb)
 runs .noise on a copy of latch 1 and the I output buffer held at the
 balanced point with the whole tail, integrates the output noise from 10 MHz
 to 100 GHz, and divides it by the mean edge slope of the same node in the
@@ -197,7 +197,8 @@ typical run. The floor assumes white jitter sampled once per output period.
 Node              Noise rms   Edge slope   Jitter      Floor at 612.5
                                                        MHz
 ================  ==========  ===========  ==========  ==============
-@jittertable@
+latch 1 output    1035 uV     5.21 V/ns    199 fs      -150.2 dBc/Hz
+I output          1605 uV     2.33 V/ns    689 fs      -139.4 dBc/Hz
 ================  ==========  ===========  ==========  ==============
 
 The I output figure is pessimistic, because the buffer's small-signal gain
@@ -206,7 +207,7 @@ at the balanced point exceeds its gain through an edge.
 9. Supply pushing against gate tuning
 =====================================
 
-The gatetuned bench (``make figures`` at commit @FIG@) runs the pushing
+The gatetuned bench (``make figures`` at commit d558dbb) runs the pushing
 bench on two copies of the schematic core that differ only in the latch
 load, one with the product bank on code 4 and one with a single PMOS of
 all seven units per side, whose gate is held at a fixed voltage from
@@ -217,7 +218,9 @@ figure on the extracted core.
 ================================  =====================================  ========
 Load                              Quiet code 4 at 1.7 / 1.8 / 1.9 V      Pushing
 ================================  =====================================  ========
-@pushtable@
+bank, schematic core                1392.8 / 1455.8 / 1513.2 MHz           4.32%
+one PMOS, gate at 0.328 V           1338.6 / 1455.2 / 1563.6 MHz           8.01%
+bank, extracted core (row)          @pushrow@                              @push@
 ================================  =====================================  ========
 
 The schematic core carries none of the extracted wiring, so it runs about

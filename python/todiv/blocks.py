@@ -3,6 +3,7 @@
 # ============================================================================
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +25,7 @@ INPUT_AMP    = 0.2      # V per side
 INPUT_EDGE   = 50e-12
 CLOCK_TSTOP  = 20e-9
 CLOCK_HOLD   = 8e-9     # last part of the clocked run that is judged
+SLICE_WORKERS = 4      # ngspice runs of the slice at once, one a code
 SETTLE_TPD   = 0.2e-9
 SETTLE_STOP  = 40e-9
 SETTLE_FINAL = 10e-9    # last part of the record that gives the final value
@@ -248,6 +250,10 @@ def _slice():
     return lines
 
 
+def _code_pins(vdd, code):
+    return [f"alter vb{bit} dc = {vdd if (code >> bit) & 1 else 0:.6g}" for bit in (2, 1, 0)]
+
+
 def _finish(deck, lines):
     deck.write_text("\n".join(lines) + "\n.end\n")
 
@@ -273,11 +279,11 @@ def _dc_sources():
     ]
 
 
-def _latch_dc_deck(folder, vdd):
-    deck = folder / "latch_dc.sp"
+def _latch_dc_deck(folder, vdd, code):
+    deck = folder / f"latch_dc{code}.sp"
     id1 = "@m.xka1.msky130_fd_pr__nfet_01v8[id]"
     id2 = "@m.xka2.msky130_fd_pr__nfet_01v8[id]"
-    lines = [f"* Todiv latch slice, DC sweeps and node capacitance"]
+    lines = [f"* Todiv latch slice, DC sweeps and node capacitance, code {code}"]
     lines += _netlist_includes(latch=True)
     lines += _bias(0)
     lines += _dc_sources()
@@ -306,31 +312,27 @@ def _latch_dc_deck(folder, vdd):
         "set wr_vecnames",
         f"save v(l1p) v(l1n) v(ckp) v(ckn) {id1} {id2}",
     ]
+    control += _code_pins(vdd, code)
     settle_cm = ["op", "let cm = (v(l1p) + v(l1n)) / 2", "alter vcm dc = cm"] * 2 + ["op"]
-    for code in CODES:
-        control.append(f"* code {code}")
-        for bit in (2, 1, 0):
-            control.append(f"alter vb{bit} dc = {vdd if (code >> bit) & 1 else 0:.6g}")
+    control += ["alter vin dc = 0", "alter vclk dc = 0"] + settle_cm
+    control += ["let half = (v(l1p) + v(l1n)) / 2"]
+    control += [f"alter vbank{bit} dc = half" for bit in (2, 1, 0)]
+    if code == 4:
+        control += ["op", "let bankvth = @m.xbank2.msky130_fd_pr__pfet_01v8[vth]",
+                    f"print bankvth > {folder / 'bank_vth.txt'}"]
+    control += [f"dc vin {-GAIN_SPAN} {GAIN_SPAN} {GAIN_SPAN / 10}",
+                f"wrdata {folder / f'half{code}.txt'} v(l1p) v(l1n)"]
+    if code in CAP_CODES:
+        control += [f"save v(l1p) v(l1n) i(vbank2) i(vbank1) i(vbank0)",
+                    f"ac lin 3 {CAP_FREQ / 2} {CAP_FREQ * 1.5}",
+                    f"wrdata {folder / f'cap{code}.txt'} v(l1p) v(l1n) i(vbank2) i(vbank1) i(vbank0)",
+                    f"save v(l1p) v(l1n) v(ckp) v(ckn) {id1} {id2}"]
+    if code == 4:
+        control += [f"dc vclk {-2 * READ_CLOCK} {2 * READ_CLOCK} 0.02",
+                    f"wrdata {folder / 'steer.txt'} v(ckp) v(ckn) {id1} {id2}"]
 
-        control += ["alter vin dc = 0", "alter vclk dc = 0"] + settle_cm
-        control += ["let half = (v(l1p) + v(l1n)) / 2"]
-        control += [f"alter vbank{bit} dc = half" for bit in (2, 1, 0)]
-        if code == 4:
-            control += ["op", "let bankvth = @m.xbank2.msky130_fd_pr__pfet_01v8[vth]",
-                        f"print bankvth > {folder / 'bank_vth.txt'}"]
-        control += [f"dc vin {-GAIN_SPAN} {GAIN_SPAN} {GAIN_SPAN / 10}",
-                    f"wrdata {folder / f'half{code}.txt'} v(l1p) v(l1n)"]
-        if code in CAP_CODES:
-            control += [f"save v(l1p) v(l1n) i(vbank2) i(vbank1) i(vbank0)",
-                        f"ac lin 3 {CAP_FREQ / 2} {CAP_FREQ * 1.5}",
-                        f"wrdata {folder / f'cap{code}.txt'} v(l1p) v(l1n) i(vbank2) i(vbank1) i(vbank0)",
-                        f"save v(l1p) v(l1n) v(ckp) v(ckn) {id1} {id2}"]
-        if code == 4:
-            control += [f"dc vclk {-2 * READ_CLOCK} {2 * READ_CLOCK} 0.02",
-                        f"wrdata {folder / 'steer.txt'} v(ckp) v(ckn) {id1} {id2}"]
-
-        control += [f"dc vin {-FULL_INPUT} {FULL_INPUT} {FULL_INPUT}",
-                    f"wrdata {folder / f'halfswing{code}.txt'} v(l1p) v(l1n)"]
+    control += [f"dc vin {-FULL_INPUT} {FULL_INPUT} {FULL_INPUT}",
+                f"wrdata {folder / f'halfswing{code}.txt'} v(l1p) v(l1n)"]
     control += [".endc"]
     _finish(deck, lines + control)
     return deck
@@ -350,8 +352,7 @@ def _latch_read_deck(folder, vdd, input_cm):
                "save v(l1p) v(l1n)", f"alter vclk dc = {READ_CLOCK}"]
     for code in CODES:
         control.append(f"* code {code}")
-        for bit in (2, 1, 0):
-            control.append(f"alter vb{bit} dc = {vdd if (code >> bit) & 1 else 0:.6g}")
+        control += _code_pins(vdd, code)
         control += [f"alter vcm dc = {input_cm[code]:.6g}",
                     f"dc vin {-GAIN_SPAN} {GAIN_SPAN} {GAIN_SPAN / 10}",
                     f"wrdata {folder / f'read{code}.txt'} v(l1p) v(l1n)",
@@ -362,8 +363,8 @@ def _latch_read_deck(folder, vdd, input_cm):
     return deck
 
 
-def _latch_clocked_deck(folder, vdd, common):
-    deck = folder / "latch_clocked.sp"
+def _latch_clocked_deck(folder, vdd, common, code):
+    deck = folder / f"latch_clocked{code}.sp"
     period = 4 / CLOCK_FREQ
     width = period / 2 - INPUT_EDGE
 
@@ -371,11 +372,10 @@ def _latch_clocked_deck(folder, vdd, common):
     # the ring, a quarter clock period before latch 1 starts to read.
     delay = 0.75 / CLOCK_FREQ - INPUT_EDGE / 2
     timing = f"{delay:.6g} {INPUT_EDGE:.6g} {INPUT_EDGE:.6g} {width:.6g} {period:.6g}"
-    levels = {code: (common[code] - INPUT_AMP, common[code] + INPUT_AMP) for code in CODES}
-    low, high = levels[CODES[0]]
+    low, high = common[code] - INPUT_AMP, common[code] + INPUT_AMP
     lines = [f"* Todiv latch slice, clocked at {CLOCK_FREQ / 1e9:.3g} GHz"]
     lines += _netlist_includes(latch=True)
-    lines += _bias(0)
+    lines += _bias(code)
     lines += [
         "",
         "* clock, AC-coupled as from the input buffer",
@@ -395,16 +395,9 @@ def _latch_clocked_deck(folder, vdd, common):
     lines += _slice()
     control = ["", ".control", "option num_threads=1", "set wr_singlescale", "set wr_vecnames",
                "save v(l1p) v(l1n) v(ckp) v(ckn)"]
-    for code in CODES:
-        low, high = levels[code]
-        control.append(f"* code {code}")
-        for bit in (2, 1, 0):
-            control.append(f"alter vb{bit} dc = {vdd if (code >> bit) & 1 else 0:.6g}")
-        control += [f"alter @vinp[pulse] = [ {low:.6g} {high:.6g} {timing} ]",
-                    f"alter @vinn[pulse] = [ {high:.6g} {low:.6g} {timing} ]",
-                    f"tran 2p {CLOCK_TSTOP:.6g}",
-                    f"wrdata {folder / f'clocked{code}.txt'} v(l1p) v(l1n) v(ckp) v(ckn)"]
-    control += [".endc"]
+    control += [f"tran 2p {CLOCK_TSTOP:.6g}",
+                f"wrdata {folder / f'clocked{code}.txt'} v(l1p) v(l1n) v(ckp) v(ckn)",
+                ".endc"]
     _finish(deck, lines + control)
     return deck
 
@@ -435,8 +428,10 @@ def latch_figures(folder, vdd):
     figures = {}
 
     # balanced clock: half the tail, every code
-    deck = _latch_dc_deck(folder, vdd)
-    run_ngspice(deck, folder / f"halfswing{CODES[-1]}.txt")
+    def balanced(code):
+        run_ngspice(_latch_dc_deck(folder, vdd, code), folder / f"halfswing{code}.txt")
+    with ThreadPoolExecutor(max_workers=SLICE_WORKERS) as pool:
+        list(pool.map(balanced, CODES))
     figures["bank_overdrive_v"] = vdd - abs(printed(folder / "bank_vth.txt", "bankvth", 1)[0])
     common = {}
     for code in CODES:
@@ -479,8 +474,11 @@ def latch_figures(folder, vdd):
         figures[f"cap_share_code{code}_pct"] = bank / node * 100
 
     # clocked slice, every code
-    deck = _latch_clocked_deck(folder, vdd, common)
-    run_ngspice(deck, folder / f"clocked{CODES[-1]}.txt")
+    # one ngspice run a code, four at a time
+    def clocked(code):
+        run_ngspice(_latch_clocked_deck(folder, vdd, common, code), folder / f"clocked{code}.txt")
+    with ThreadPoolExecutor(max_workers=SLICE_WORKERS) as pool:
+        list(pool.map(clocked, CODES))
     clocked_cm = {}
     for code in CODES:
         record = wave.load(folder / f"clocked{code}.txt", ["v(l1p)", "v(l1n)", "v(ckp)", "v(ckn)"])

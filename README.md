@@ -51,36 +51,24 @@ The top level (spice/todiv.spice) has the pins below.
 
 ## 3. Results
 
-The table below gives every row of the locked specification from the whole
-`signoff run signoff/todiv.toml` at commit b732921, run by `.ci/run` on a
-fresh clone, which ended SIGNOFF OPEN with only model_agreement open. Every
-whole-IP row simulates the drawn core from its extraction (`make extract`),
-with the input buffer, output buffers and bias block on their schematics and
-the routes between blocks as estimated wire loads. signoff's own table labels
-these rows "met on the schematic", because the configuration is of kind
-models, while the cells file of every run names the core as extracted. The
-core alone signs off in signoff/todiv_core.toml (DRC, LVS, extraction and its
-own row at tt), which ended SIGNOFF PASS in the same CI run.
+The table below gives every row of the locked specification, from the whole
+`signoff run signoff/todiv.toml` of `.ci/run` on a fresh clone of commit
+@CI@ (the CI run), which ended SIGNOFF OPEN with only model_agreement
+open. Every transistor row simulates the drawn core from its extraction
+(`make extract`), with the input buffer, output buffers and bias block on
+their schematics and the routes between blocks as estimated wire loads.
+signoff's own table labels these rows "met on the schematic", because the
+configuration is of kind models, while the cells file of every run names the
+core as extracted. The core alone signs off in signoff/todiv_core.toml (DRC,
+LVS, extraction and its own row at tt), which ended SIGNOFF PASS in the same
+run. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the band
+codes, power by block, input admittance, noise estimate, model and curves.
 
-| Row | Limit | Result | Where | Source |
-|---|---|---|---|---|
-| divide_typical (ratio) | 3.99 to 4.01 | 3.9999 | tt, code 4, 2.45 GHz | extracted core |
-| divide_corners (smallest swing) | at least 300 mV | 676 mV | ss_cold, code 6 | extracted core |
-| wake | at most 30 ns | 10.4 ns | ss_cold, worst of three inputs | extracted core |
-| lock_range | at least 25% | 86.6% (1.37 to 3.46 GHz) | tt, code 4 | extracted core |
-| quadrature (mean -/+ 3 sigma) | within 4 deg | -3.09 / +2.30 deg | tt, 30 samples | extracted core |
-| supply_pushing | at most 12% | 4.36% | tt, code 4 | extracted core |
-| power | at most 10 mW | 6.44 mW | tt, 2.45 GHz | extracted core |
-| powerdown_current | at most 2 uA | 0.0032 uA | ff_hot | extracted core |
-| bias_stability | at least 45 deg | 60.7 deg | ss_hot, vck loop | extracted core |
-| model_agreement | within 5% | open, no model yet | tt | model |
-| small_input (stretch) | at least 300 mV | 665 mV | ss_cold, 200 mV p-p input | extracted core |
+| Row | Limit | Result | Where | Source | Run |
+|---|---|---|---|---|---|
+@readmetable@
 
-The band search chose code 3 at tt (900 MHz free-running), code 6 at ss_cold
-(922 MHz), code 7 at ss_hot (937 MHz), code 1 at ff_cold (921 MHz) and code 2
-at ff_hot (929 MHz). The locking range was found to 1.26% of its centre. The
-whole CI run took 27 min 50 s on 8 cores, and the locking-range search alone
-took 24 min 54 s of it (design notes, section 10).
+@readmenote@
 
 ## 4. Set-up
 
@@ -204,9 +192,10 @@ generated from the GDS by `make layout-png`.
 
 ## 7. Open items
 
-signoff/pending lists what is not built or not met yet, and CI prints it on
-every run. The real-number model with its agreement row, the
-model fault and the datasheet are open.
+signoff/pending lists what is not met yet, and CI prints it on every run.
+model_agreement is unmet: the model's code-4 window is about 5% wider than
+the transistors' at both edges. The three recorded attempts and the
+approximations that remain are in the design notes, section 19.
 
 ## 8. Documents
 
