@@ -283,18 +283,37 @@ typical bench at tt gave a ratio of 127 (``signoff sim`` on commit 8b66845
 with the patch applied).
 
 
-12. Targets not checked
-=======================
+12. Latch targets
+=================
 
-The architecture sets three latch targets that no row holds, and none of
-them was measured in the first cut. They are the free-running small-signal
-gain of 2.0 or more on the highest code used at a slow corner, the
-read-phase swing below half the PMOS overdrive, and switched-on bank units
-under 5% of the output node's capacitance. By hand estimate the seven
-switched-on units of 0.5 um by 0.35 um add about 10 fF to a node near
-100 fF, which misses the last target. The ring free-runs on every code that
-the band search chose at every corner, and it divides at all three inputs
-there, which these targets were meant to secure.
+The architecture sets three latch targets that no row holds: a quiet
+small-signal gain of 2.0 or more on the highest code used at a slow corner,
+a read-phase swing below half the bank PMOS overdrive, and switched-on bank
+units under 5% of the output node's capacitance. The latch bench measures
+them on a slice of the core with schematic latches (benches/latch.py). The
+figures below are from the model bench runs of ``make model-corners`` at
+commit 3de3211, which run the latch bench at each corner.
+
+=======  ==================  ================  =============  =================  ===========
+Corner   Quiet gain, codes   Clocked swing,    Half the bank  Bank share of      Node
+         4 / 6 / 7           code 4, one side  overdrive      node, codes 4 / 7  capacitance
+=======  ==================  ================  =============  =================  ===========
+tt       2.94 / 2.45 / 2.25  394 mV            464 mV         3.4% / 6.2%        100.1 fF
+ss_cold  3.80 / 3.24 / 3.01  430 mV            307 mV         2.9% / 5.6%        102.9 fF
+ff_hot   2.37 / 1.96 / 1.80  365 mV            615 mV         3.6% / 6.5%        96.9 fF
+=======  ==================  ================  =============  =================  ===========
+
+The gain target is met: ss_cold uses code 6 (gain 3.24), ss_hot code 7.
+The gain falls under 2.0 on codes 6 and 7 at ff_hot, which uses code 2
+there. The swing target is met at tt and ff_hot and missed at ss_cold,
+where the bank PMOS's threshold rises to 1.01 V and leaves 0.61 V of
+overdrive at 1.62 V, so the on-side load leaves its triode range near the
+end of each read phase. The ring divides there at every input, with the
+smallest swing of any corner (divide_corners), so no change was made. The
+capacitance target is met on code 4 and missed on code 7 by up to 1.5
+points, as the hand estimate of the first cut said. The clocked swing is
+the median peak of latch 1's differential output in a slice clocked at
+2.45 GHz with 0.30 V per side on the clock gates, halved to give one side.
 
 13. Bias loop stability
 =======================
@@ -373,7 +392,7 @@ is the tail current over the load's conductance. As the supply falls the
 conductance falls, the drop grows, and the conductance falls further, so
 the frequency bends down more steeply at the low end. Fitting f in
 proportion to (vdd - V0) to each step gives V0 = 0.90 V for the lower step
-and 0.71 V for the upper one, both above the |Vt| of 0.57 V by the load's
+and 0.71 V for the upper one, both above the threshold magnitude of 0.57 V by the load's
 drop.
 
 **Attempts.** Both ran the pushing bench at tt (``signoff sim
@@ -757,21 +776,21 @@ were run on the tt block figures of the latch bench with the model alone,
 against the edges of the lockrange bench in the CI run at commit b732921
 (1.37 and 3.46 GHz). Attempt 3 is the model bench itself.
 
-=======  ========================================  ==============  ==============  =====
-Attempt  Latch target                              Model edges     Transistors     Error
-                                                   (GHz)           (GHz)
-=======  ========================================  ==============  ==============  =====
-1        swing in proportion to the share (s = 1),  1.369 / 3.856   1.37 / 3.46     11.5%
-         gain and swing at the latch's own
-         output common mode
-2        attempt 1 with tau scaled by the step      1.215 / 4.573   1.37 / 3.46     32%
+=======  ============================================  =============  =============  =====
+Attempt  Latch target                                  Model edges    Transistors    Error
+                                                       (GHz)          (GHz)
+=======  ============================================  =============  =============  =====
+1        swing in proportion to the share (s = 1),     1.369 / 3.856  1.37 / 3.46    11.5%
+         gain and swing at the latch's own output
+         common mode
+2        attempt 1 with tau scaled by the step         1.215 / 4.573  1.37 / 3.46    32%
          response of the slice at the whole tail
          (0.72) and with none (1.11)
-3        s from the settled swing at half the tail, 1.297 / 3.663   1.375 / 3.471   5.66%
+3        s from the settled swing at half the tail,    1.298 / 3.647  1.376 / 3.465  5.66%
          gain and swing with the whole tail at the
          latch output's mean common mode under the
          clock
-=======  ========================================  ==============  ==============  =====
+=======  ============================================  =============  =============  =====
 
 Attempt 1 matched the lower edge, but the model locked 11.5% above the
 transistors' upper edge. A DC sweep of the slice showed why part of the
@@ -785,9 +804,12 @@ measures the swing at half the tail, and takes the gain and swing with the
 whole tail at the common mode that a reading latch's input holds in the
 ring (1.562 V on code 4 at tt, the mean of latch 1's outputs in the
 clocked slice, against 1.308 V at its own read-phase common mode). That
-lowers the gain from 5.21 to 5.09. The attempt-3 figure is from
-``signoff sim signoff/todiv.toml model --corner tt --samples 0`` on the
-tree of commit d558dbb with a 1 ps model step, before the 0.5 ps step.
+lowers the gain from 5.21 to 5.09. The attempt-3 figure is from the model
+bench at tt in ``make model-corners`` at commit 3de3211 (the transistor
+edges to 1.5% of their centre). The lower edge is the worse one there
+(-5.66%, against +5.26% at the upper edge). A first run of the same
+attempt, with a 1 ps model step, gave 1.297 and 3.663 GHz against 1.375
+and 3.471 GHz, also 5.66%.
 
 The model's window is wider than the transistors' at both ends by about
 the same share, which points at too much loop gain or injection in the
