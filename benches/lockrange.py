@@ -12,16 +12,18 @@ from todiv.bench import corner_vdd, environment, figure, guarded, simulate_all  
 
 LOWER_GHZ = (0.8, 2.45)
 UPPER_GHZ = (2.45, 4.4)
-POINTS    = 3
+POINTS    = 2
 ROUNDS    = 3
 
 
 def transistor_edges(folder, vdd, label=""):
     """Code 4's edges on the transistors, from LOWER_GHZ and UPPER_GHZ."""
     # Every round tries POINTS frequencies inside both brackets at once.
-    # Trials near the lower edge run for over 200 ns, so the search stops
-    # after three rounds, with each edge known to about 1.3% of the centre
-    # frequency, to stay inside the CI time.
+    # Trials near the lower edge run for over 200 ns, and the model bench
+    # searches the same edges beside this one, so the search stops after
+    # three rounds of two trials an edge, with each edge known to about 2.5%
+    # of the centre frequency, to stay inside the CI time. The row's limit
+    # is 25%, and the model bench finds the edges to about 1.5%.
     def verdicts(ghzs):
         records = simulate_all(folder, [lock.trial_run(ghz) for ghz in ghzs], vdd,
                                workers=2 * POINTS + 1)

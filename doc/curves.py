@@ -83,7 +83,7 @@ def free_running(plt, records, label, out):
 
 
 def windows(plt, records, label, out):
-    figure, axes = plt.subplots(figsize=(6.5, 3.8))
+    figure, axes = plt.subplots(figsize=(7.8, 3.8))
     width = 0.14
     for index, corner in enumerate(CORNERS):
         record = records.get(corner)
@@ -102,7 +102,7 @@ def windows(plt, records, label, out):
     axes.set_xlabel("band code")
     axes.set_ylabel("input frequency (GHz)")
     axes.set_title(f"Locking windows, model (bars) and transistors (code 4)\n{label}", fontsize=9)
-    axes.legend(fontsize=7, ncol=3)
+    axes.legend(fontsize=7, bbox_to_anchor=(1.01, 1.0), loc="upper left")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out, dpi=110)

@@ -128,9 +128,20 @@ code whose quiet free-running frequency is nearest 925 MHz and checks it at
 latches, while under the clock the reading latch takes all of it and runs
 slower, so a code that free-runs near 925 MHz locks around 2.45 GHz. The
 table below gives the quiet frequency of every code in MHz, on the extracted
-core, from the model bench runs of ``make model-corners`` at commit @MC@.
+core, from the model bench runs of ``make model-corners`` at commit 3de3211.
 
-@freetable@
+====  ====  =======  ======  =======  ======
+Code  tt    ss_cold  ss_hot  ff_cold  ff_hot
+====  ====  =======  ======  =======  ======
+0     680   610      563     818      745
+1     752   659      620     921      838
+2     827   711      677     1021     929
+3     900   764      731     1119     1017
+4     971   819      787     1209     1099
+5     1038  870      838     1298     1180
+6     1104  922      889     1382     1257
+7     1167  972      937     1463     1334
+====  ====  =======  ======  =======  ======
 
 The band search of the CI run chose the codes below.
 
@@ -148,8 +159,8 @@ Corner   Code  Quiet frequency (MHz)
 The table below gives the power of each block at tt with a 2.45 GHz input
 on code 4, from the blockpower bench (``make figures`` at commit d558dbb),
 which runs the typical deck with one supply per block. The input buffer
-takes the largest share, because it drives the clock lines of both pairs
-at 2.6 GHz with a 1 kohm load.
+takes the largest share, because its 1.5 mA tail sets the gain that the
+clock lines of both pairs need at 2.6 GHz.
 
 =================  ========
 Block              Power
@@ -245,9 +256,27 @@ design notes (section 19) give the model's equations and the attempts at
 its agreement.
 
 The parameters of code 4 at each corner, from the runs of ``make
-model-corners`` at commit @MC@, are given below.
+model-corners`` at commit 3de3211, are given below.
 
-@paramtable@
+=======  ============  ===========  ==========  ============  ===========  ============  =============
+Corner   Quiet code 4  Gain, whole  Gain power  Swing, whole  Swing power  Steering      vbn settling
+         (MHz)         tail         p           tail (mV)     s            voltage (mV)  constant (ns)
+=======  ============  ===========  ==========  ============  ===========  ============  =============
+tt       971           5.09         0.79        1060          1.30         210           1.26
+ss_cold  819           6.72         0.82        1160          1.16         187           1.48
+ss_hot   787           5.62         0.80        1048          0.99         246           1.35
+ff_cold  1209          4.76         0.74        1040          1.51         181           1.26
+ff_hot   1099          4.06         0.77        952           1.31         225           1.17
+=======  ============  ===========  ==========  ============  ===========  ============  =============
+
+The model's code-4 window is wider than the transistors' at both edges at
+every corner where both were found: by 5.7% at tt and 7.4% at ff_cold and
+ff_hot, at the lower edge each time. At ss_cold and ss_hot the transistors
+did not divide at the inner end of the upper bracket, 8% under the model's
+upper edge, so there the model's upper edge is more than 8% high and the
+search stopped. The model is therefore a guide to the codes' windows
+within about 10%, not a replacement for the lockrange search, and
+model_agreement is open (design notes, section 19).
 
 11. Curves
 ==========

@@ -658,7 +658,7 @@ Metal 1 spacing at node caps      The 1 um node capacitor left the tie         T
 
 Four design benches give figures for the datasheet and gate no row. Each
 was run at tt with ``signoff sim signoff/todiv.toml BENCH --corner tt
---samples 0`` (``make figures`` runs all four). The whole-IP figures come
+--samples 0``, by ``make figures`` at commit d558dbb. The whole-IP figures come
 from the extracted core, and the gatetuned figures from the schematic core.
 
 **Gate tuning against the bank.** The gatetuned bench runs the pushing bench

@@ -114,7 +114,7 @@ silent in a transient. The figure comes from the latch .noise run of
 |---|---|---|
 | typical | benches/typical.sp with benches/post.py | ratio, power_mw |
 | band | benches/band.py, a quiet run stepping all eight codes, then the code nearest 925 MHz free-running at 2.30, 2.45 and 2.60 GHz (and its neighbour if one fails) | swing_mv, wake_ns, code, free_mhz |
-| lockrange | benches/lockrange.py, code 4, three rounds of three trials per edge, 60 output periods judged | range_pct, f_low_ghz, f_high_ghz, resolution_pct |
+| lockrange | benches/lockrange.py, code 4, three rounds of two trials per edge, 60 output periods judged | range_pct, f_low_ghz, f_high_ghz, resolution_pct |
 | quadrature | the typical deck with one mismatch sample a run | error_deg |
 | pushing | benches/pushing.sp, quiet ring at vdd - 0.1, vdd, vdd + 0.1 | pushing_pct, free_mhz |
 | powerdown | benches/powerdown.sp, pd high with the input running, 10 ns average | idd_ua |
