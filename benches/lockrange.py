@@ -21,7 +21,7 @@ def transistor_edges(folder, vdd, label=""):
     # Every round tries POINTS frequencies inside both brackets at once.
     # Trials near the lower edge run for over 200 ns, and the model bench
     # searches the same edges beside this one, so the search stops after
-    # three rounds of two trials an edge, with each edge known to about 2.5%
+    # three rounds of two trials an edge, with each edge known to about 3%
     # of the centre frequency, to stay inside the CI time. The row's limit
     # is 25%, and the model bench finds the edges to about 1.5%.
     def verdicts(ghzs):

@@ -43,7 +43,10 @@ def printed(path):
 
 def slowest_wake(run):
     found = []
+    # The band runs of the stretch row sit in folders named with vin_pp.
     for log in sorted(run.glob("spec/band/*/command.log")):
+        if "vin_pp" in log.parent.name:
+            continue
         for code, ghz, wake in WAKE.findall(log.read_text()):
             found.append((float(wake), log.parent, int(code), ghz))
     if not found:
@@ -131,7 +134,7 @@ def quadrature(plt, run, label, out):
     figure, axes = plt.subplots(figsize=(5.0, 3.2))
     axes.hist(values, bins=12, color="C0", edgecolor="white")
     axes.axvline(-4, color="red", linestyle=":")
-    axes.axvline(4, color="red", linestyle=":", label="limit")
+    axes.axvline(4, color="red", linestyle=":", label="limit of mean -/+ 3 sigma")
     axes.set_xlabel("quadrature error (degrees)")
     axes.set_ylabel("samples")
     axes.set_title(f"Quadrature error, {len(values)} mismatch samples, tt, extracted core\n{label}",

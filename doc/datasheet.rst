@@ -97,27 +97,29 @@ simulates the drawn core from its extraction, with the buffers and the bias
 on their schematics and the routes between blocks as estimated wire loads.
 The model figure compares the real-number model with those transistors.
 Every figure comes from the whole sign-off run of ``.ci/run`` on a fresh
-clone of commit @CI@, called the CI run below.
+clone of commit 35e283f, called the CI run below.
 
-==========================  ===========================  =================  ======================  =================
-Parameter                   Limit                        Worst figure       Where                   Source
-==========================  ===========================  =================  ======================  =================
-Division ratio, typical     3.99 to 4.01                 @ratio@            tt, code 4, 2.45 GHz    extracted core
-Output swing, every corner  at least 300 mV p-p diff.    @swing@            @swingwhere@            extracted core
-Wake from pd release        at most 30 ns                @wake@             @wakewhere@             extracted core
-Locking range, code 4       at least 25% of centre       @lock@             tt                      extracted core
-Quadrature error            within 4 deg, mean -/+ 3     @quad@             tt, 30 samples          extracted core
-                            sigma
-Supply pushing, code 4      at most 12% per 100 mV       @push@             tt, 1.7 to 1.9 V        extracted core
-Power, 2.45 GHz             at most 10 mW                @power@            tt                      extracted core
-Power-down current          at most 2 uA                 @pdcur@            ff_hot                  extracted core
-Bias loop phase margin      at least 45 deg              @margin@           @marginwhere@           extracted core
-Model locking edges         within 5%                    @model@            tt, code 4              model against
-                                                                                                    extracted core
-Output swing, 200 mV input  at least 300 mV (stretch)    @small@            @smallwhere@            extracted core
-==========================  ===========================  =================  ======================  =================
+==========================  ====================  ========================  ====================  ============================
+Parameter                   Limit                 Worst figure              Where                 Source
+==========================  ====================  ========================  ====================  ============================
+Division ratio, typical     3.99 to 4.01          3.9999                    tt, code 4, 2.45 GHz  extracted core
+Output swing, every corner  at least 300 mV       676 mV                    ss_cold, code 6       extracted core
+Wake from pd release        at most 30 ns         10.4 ns                   ss_cold, code 6       extracted core
+Locking range, code 4       at least 25%          84.2% (1.41 to 3.46 GHz)  tt                    extracted core
+Quadrature error            within 4 deg          -3.09 / +2.30 deg         tt, 30 samples        extracted core
+Supply pushing, code 4      at most 12% / 100 mV  4.36%                     tt, 1.7 to 1.9 V      extracted core
+Power, 2.45 GHz             at most 10 mW         6.44 mW                   tt                    extracted core
+Power-down current          at most 2 uA          0.0032 uA                 ff_hot                extracted core
+Bias loop phase margin      at least 45 deg       60.7 deg                  ss_hot, vck loop      extracted core
+Model locking edges         within 5%             5.66% (unmet)             tt, code 4            model against extracted core
+Swing, 200 mV input         at least 300 mV       665 mV                    ss_cold, 200 mV p-p   extracted core (stretch)
+==========================  ====================  ========================  ====================  ============================
 
-@modelnote@
+The quadrature error is the mean minus and plus three sigma. The locking
+range was found to 3.0% of its centre. The model's code-4 edges were 1.298
+and 3.647 GHz against the transistors' 1.376 and 3.465 GHz, found by the
+model bench to 1.5% of their centre, so model_agreement is unmet and stands
+in signoff/pending (section 10).
 
 5. Band codes
 =============
@@ -148,7 +150,11 @@ The band search of the CI run chose the codes below.
 =======  ====  ======================
 Corner   Code  Quiet frequency (MHz)
 =======  ====  ======================
-@codetable@
+tt       3     900
+ss_cold  6     922
+ss_hot   7     937
+ff_cold  1     921
+ff_hot   2     929
 =======  ====  ======================
 
 .. include:: model_windows.rst
@@ -173,7 +179,7 @@ todiv_outbuf, Q    0.664 mW
 Total              6.438 mW
 =================  ========
 
-With pd high the supply current is @pdcur@ at ff_hot (CI run), with the
+With pd high the supply current is 0.0032 uA at ff_hot (CI run), with the
 reference excluded.
 
 7. Input
@@ -226,13 +232,13 @@ ground while the supply steps. The gate voltage was searched to the bank's
 frequency at 1.8 V. The table below gives both, beside the product's row
 figure on the extracted core.
 
-================================  =====================================  ========
-Load                              Quiet code 4 at 1.7 / 1.8 / 1.9 V      Pushing
-================================  =====================================  ========
-bank, schematic core                1392.8 / 1455.8 / 1513.2 MHz           4.32%
-one PMOS, gate at 0.328 V           1338.6 / 1455.2 / 1563.6 MHz           8.01%
-bank, extracted core (row)          @pushrow@                              @push@
-================================  =====================================  ========
+==========================  =================================  =======
+Load                        Quiet code 4 at 1.7 / 1.8 / 1.9 V  Pushing
+==========================  =================================  =======
+bank, schematic core        1392.8 / 1455.8 / 1513.2 MHz       4.32%
+one PMOS, gate at 0.328 V   1338.6 / 1455.2 / 1563.6 MHz       8.01%
+bank, extracted core (row)  928.4 / 970.7 / 1009.9 MHz         4.36%
+==========================  =================================  =======
 
 The schematic core carries none of the extracted wiring, so it runs about
 50% faster than the drawn core. The bank's pushing on it is within 0.1
@@ -269,12 +275,12 @@ ff_cold  1209          4.76         0.74        1040          1.51         181  
 ff_hot   1099          4.06         0.77        952           1.31         225           1.17
 =======  ============  ===========  ==========  ============  ===========  ============  =============
 
-The model's code-4 window is wider than the transistors' at both edges at
-every corner where both were found: by 5.7% at tt and 7.4% at ff_cold and
-ff_hot, at the lower edge each time. At ss_cold and ss_hot the transistors
-did not divide at the inner end of the upper bracket, 8% under the model's
-upper edge, so there the model's upper edge is more than 8% high and the
-search stopped. The model is therefore a guide to the codes' windows
+The model's lower code-4 edge is low at every corner where the
+transistors' edges were found: by 5.7% at tt and by 7.4% at ff_cold and
+ff_hot. Its upper edge is 5.3% high at tt, 1.0% high at ff_cold and 2.0%
+low at ff_hot. At ss_cold and ss_hot the transistors did not divide at the
+inner end of the upper bracket, 8% under the model's upper edge, so there
+the model's upper edge is more than 8% high and the search stopped. The model is therefore a guide to the codes' windows
 within about 10%, not a replacement for the lockrange search, and
 model_agreement is open (design notes, section 19).
 
@@ -308,10 +314,10 @@ run (signoff/todiv_core.toml).
 =====================================================  ===============================
 Item                                                   Result
 =====================================================  ===============================
-DRC, the kit's KLayout deck and Magic's full rules     @drc@
-LVS                                                    @lvs@
-Extracted wiring                                       @wiring@
-Core alone at tt, code 4, 2.45 GHz                     @core@
+DRC, the kit's KLayout deck and Magic's full rules     no violation
+LVS                                                    64 devices and 12 ports match, shorted dummies dropped
+Extracted wiring                                       404.6 fF, capacitance only
+Core alone at tt, code 4, 2.45 GHz                     ratio 4.0001, swing 1385 mV p-p differential at the latch outputs
 =====================================================  ===============================
 
 .. image:: todiv_core_layout.png

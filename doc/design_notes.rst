@@ -258,6 +258,30 @@ The same clean-clone run at commit daec18f, which changed only documents,
 the open-item list and this time-out, took 25 min 47 s with the same
 figures, and the locking-range search took 23 min of it.
 
+**Failure, CI time with the model bench.** The clean-clone run of
+``.ci/run`` at commit 97b0bed, the first with the model bench, took
+30 min 36 s and ended SIGNOFF OPEN with only model_agreement open. The
+spec check of signoff/todiv.toml took 27 min 33 s of it, and the machine's
+load average reached 27 while the model bench ran its block benches.
+
+**Cause.** The lockrange bench (21 trials in three rounds) and the model
+bench's own search of the same edges (14 trials in two rounds) ran side by
+side with the band, stretch and quadrature runs, and most of the trials
+near the lower edge run for over 200 ns.
+
+**Fix.** The lockrange bench now tries two frequencies an edge a round in
+its three rounds (13 trials), which finds each edge to about 3% of the
+centre frequency against the row's 25%. The model bench keeps three
+trials an edge, because model_agreement needs its edges to about 1.5%.
+Every trial still judges 60 output periods. The latch bench also runs its
+DC and clocked decks one code a process, four at a time, which cut it from
+3 min 22 s to 2 min 1 s at tt. The clean-clone run of ``.ci/run`` at
+commit 35e283f then took 26 min 46 s of wall time, and the spec check of
+signoff/todiv.toml 23 min 40 s of it. Every figure but the locking range
+was the same as at 97b0bed. The locking range read 84.2% (1.41 to
+3.46 GHz) against 86.6% before, because its lower edge is now known to
+3.0% and is taken at the lowest frequency that divided.
+
 11. Bench faults
 ================
 

@@ -53,7 +53,7 @@ The top level (spice/todiv.spice) has the pins below.
 
 The table below gives every row of the locked specification, from the whole
 `signoff run signoff/todiv.toml` of `.ci/run` on a fresh clone of commit
-@CI@ (the CI run), which ended SIGNOFF OPEN with only model_agreement
+35e283f (the CI run), which ended SIGNOFF OPEN with only model_agreement
 open. Every transistor row simulates the drawn core from its extraction
 (`make extract`), with the input buffer, output buffers and bias block on
 their schematics and the routes between blocks as estimated wire loads.
@@ -66,9 +66,27 @@ codes, power by block, input admittance, noise estimate, model and curves.
 
 | Row | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
-@readmetable@
+| divide_typical: division ratio, typical | 3.99 to 4.01 | 3.9999 | tt, code 4, 2.45 GHz | extracted core | CI run at 35e283f |
+| divide_corners: output swing, every corner | at least 300 mV | 676 mV | ss_cold, code 6 | extracted core | CI run at 35e283f |
+| wake: wake from pd release | at most 30 ns | 10.4 ns | ss_cold, code 6 | extracted core | CI run at 35e283f |
+| lock_range: locking range, code 4 | at least 25% | 84.2% (1.41 to 3.46 GHz) | tt | extracted core | CI run at 35e283f |
+| quadrature: quadrature error | within 4 deg | -3.09 / +2.30 deg | tt, 30 samples | extracted core | CI run at 35e283f |
+| supply_pushing: supply pushing, code 4 | at most 12% / 100 mV | 4.36% | tt, 1.7 to 1.9 V | extracted core | CI run at 35e283f |
+| power: power, 2.45 GHz | at most 10 mW | 6.44 mW | tt | extracted core | CI run at 35e283f |
+| powerdown_current: power-down current | at most 2 uA | 0.0032 uA | ff_hot | extracted core | CI run at 35e283f |
+| bias_stability: bias loop phase margin | at least 45 deg | 60.7 deg | ss_hot, vck loop | extracted core | CI run at 35e283f |
+| model_agreement: model locking edges | within 5% | 5.66% (unmet) | tt, code 4 | model against extracted core | CI run at 35e283f |
+| small_input (stretch): swing, 200 mV input | at least 300 mV | 665 mV | ss_cold, 200 mV p-p | extracted core (stretch) | CI run at 35e283f |
+| Model locking windows, every code and corner | none | datasheet, section 5 | five corners | model | make model-corners at 3de3211 |
 
-@readmenote@
+The quadrature error is the mean minus and plus three sigma over 30
+mismatch samples. The band search chose code 3 at tt (900 MHz
+free-running), code 6 at ss_cold (922 MHz), code 7 at ss_hot (937 MHz),
+code 1 at ff_cold (921 MHz) and code 2 at ff_hot (929 MHz). The lockrange
+bench found each edge to 3.0% of the centre frequency, and the model bench
+found the code-4 edges to 1.5% (1.376 and 3.465 GHz, against the model's
+1.298 and 3.647 GHz). The whole CI run took 26 min 46 s on 8 cores
+(design notes, section 10).
 
 ## 4. Set-up
 
@@ -173,7 +191,7 @@ latch 1, and the link from latch 2 to latch 3 carries a matched double
 crossing, so that the I and Q nets carry the same wiring.
 
 The table below gives the figures of `signoff run signoff/todiv_core.toml`
-in the CI run at commit b732921, which ended SIGNOFF PASS.
+in the CI run at commit 35e283f, which ended SIGNOFF PASS.
 
 | Item | Result |
 |---|---|
