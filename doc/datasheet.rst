@@ -30,6 +30,10 @@ its full overdrive. Only the bank's share of the load follows the supply,
 which holds supply pushing to 4.4% per 100 mV, against 8.0% for the same
 ring tuned by one PMOS gate voltage (section 9).
 
+Todiv has no clocked logic. The band code and pd are static CMOS pins that
+drive three inverters in the bias block, so no logic bench, reset test in
+Icarus, OpenROAD flow or logic fault applies.
+
 The block diagram below shows the four blocks. The core is drawn (section
 12), and the input buffer, the output buffers and the bias block are
 schematics.

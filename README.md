@@ -17,6 +17,10 @@ the load's beta, and every enabled device keeps its full overdrive. Only the
 bank's share of the load follows the supply, which keeps supply pushing near
 4% per 100 mV.
 
+Todiv has no clocked logic. The band code and pd are static CMOS pins that
+drive three inverters in the bias block, so no logic bench, reset test in
+Icarus, OpenROAD flow or logic fault applies.
+
 ## 1. Block diagram
 
 ```
