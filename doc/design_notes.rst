@@ -281,6 +281,8 @@ signoff/todiv.toml 23 min 40 s of it. Every figure but the locking range
 was the same as at 97b0bed. The locking range read 84.2% (1.41 to
 3.46 GHz) against 86.6% before, because its lower edge is now known to
 3.0% and is taken at the lowest frequency that divided.
+The same clean-clone run at commit 8bba55f, which added the datasheet,
+its curves and one test, took 27 min 42 s with the same figures.
 
 11. Bench faults
 ================
