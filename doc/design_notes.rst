@@ -792,6 +792,21 @@ acquisition). It then searches the transistors' code-4 edges with the
 lockrange trials, from brackets 8% either side of the model's edges, in two
 rounds of three trials an edge.
 
+**Failure, bias settling at ff_cold.** The first model-corners run at
+commit d558dbb stopped at ff_cold, because the settle bench fitted an
+exponential to each bias line and the fit of vck found no decay.
+
+**Cause.** At ff_cold vck overshoots by 37 mV and rings around its final
+value for about 5 ns, so its error does not fall steadily in the fitted
+window. The line average used for the fit was also slow, because its grid
+followed ngspice's smallest time step.
+
+**Fix.** Each line's settling constant is its 1% time over ln 100, which
+holds for a ringing line too, and the average uses a fixed grid of 50
+points an output period with a running sum. ``signoff sim
+signoff/todiv.toml settle --corner ff_cold --samples 0`` then gave 1.26,
+1.62 and 1.19 ns for vbn, vck and vbin.
+
 The model's time step was set by a convergence check on the tt parameters:
 code 4's upper edge moved from 3.662 to 3.652 and 3.647 GHz at 1, 0.5 and
 0.25 ps, and the lower edge by under 0.2%, so the bench steps at 0.5 ps.
