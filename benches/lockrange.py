@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from todiv import lock  # noqa: E402
-from todiv.bench import corner_vdd, environment, figure, guarded, simulate_all  # noqa: E402
+from todiv.bench import corner_vdd, environment, figure, guarded  # noqa: E402
 
 LOWER_GHZ = (0.8, 2.45)
 UPPER_GHZ = (2.45, 4.4)
@@ -24,11 +24,7 @@ def transistor_edges(folder, vdd, label=""):
     # three rounds of two trials an edge, with each edge known to about 3%
     # of the centre frequency, to stay inside the CI time. The row's limit
     # is 25%, and the model bench finds the edges to about 1.5%.
-    def verdicts(ghzs):
-        records = simulate_all(folder, [lock.trial_run(ghz) for ghz in ghzs], vdd,
-                               workers=2 * POINTS + 1)
-        return [lock.locked(ghz, record, label) for ghz, record in zip(ghzs, records)]
-
+    verdicts = lock.transistor_verdicts(folder, vdd, 2 * POINTS + 1, label)
     lower, upper = lock.search(verdicts, LOWER_GHZ, UPPER_GHZ, points=POINTS, rounds=ROUNDS,
                                label=label)
     return lock.range_figures(lower, upper, LOWER_GHZ, UPPER_GHZ)

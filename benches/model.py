@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from todiv import MeasureError, blocks, lock, model  # noqa: E402
-from todiv.bench import corner_vdd, environment, figure, guarded, note, simulate_all  # noqa: E402
+from todiv.bench import corner_vdd, environment, figure, guarded, note  # noqa: E402
 from todiv.quiet import quiet_sweep  # noqa: E402
 
 CLOCK_GHZ  = (0.3, 0.5, 0.7, 1.0, 1.4, 2.0, 2.45, 3.0, 3.5, 4.0, 5.0, 6.0, 8.0)
@@ -84,11 +84,7 @@ def transistor_edges(folder, vdd, model_low, model_high):
     lower_guess = (model_low * (1 - BRACKET), model_low * (1 + BRACKET))
     upper_guess = (model_high * (1 - BRACKET), model_high * (1 + BRACKET))
 
-    def verdicts(ghzs):
-        records = simulate_all(folder, [lock.trial_run(ghz) for ghz in ghzs], vdd,
-                               workers=2 * POINTS + 2)
-        return [lock.locked(ghz, record, "transistors: ") for ghz, record in zip(ghzs, records)]
-
+    verdicts = lock.transistor_verdicts(folder, vdd, 2 * POINTS + 2, "transistors: ")
     lower, upper = lock.search(verdicts, lower_guess, upper_guess, points=POINTS,
                                rounds=ROUNDS, label="transistors: ")
     return lock.range_figures(lower, upper, lower_guess, upper_guess)

@@ -4,7 +4,7 @@
 import math
 
 from . import measure
-from .bench import Run, note
+from .bench import Run, note, simulate_all
 from .errors import MeasureError
 
 CODE    = 4
@@ -36,6 +36,14 @@ def locked(ghz, record, label=""):
     note(f"{label}{ghz:.4f} GHz: divides {division.divides}, ratio {division.ratio:.4f}, "
          f"drift {division.drift_deg:.2f} deg, swing {division.swing_v * 1e3:.0f} mV")
     return division.divides
+
+
+def transistor_verdicts(folder, vdd, workers, label=""):
+    """A verdicts function for search that runs whole-IP trials at once."""
+    def verdicts(ghzs):
+        records = simulate_all(folder, [trial_run(ghz) for ghz in ghzs], vdd, workers=workers)
+        return [locked(ghz, record, label) for ghz, record in zip(ghzs, records)]
+    return verdicts
 
 
 # ----------------------------------------------------------------------------
