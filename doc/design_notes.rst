@@ -807,14 +807,16 @@ points an output period with a running sum. ``signoff sim
 signoff/todiv.toml settle --corner ff_cold --samples 0`` then gave 1.26,
 1.62 and 1.19 ns for vbn, vck and vbin.
 
-The model's time step was set by a convergence check on the tt parameters:
-code 4's upper edge moved from 3.662 to 3.652 and 3.647 GHz at 1, 0.5 and
-0.25 ps, and the lower edge by under 0.2%, so the bench steps at 0.5 ps.
+The model's time step was set by a convergence check on the tt parameters
+of the latch bench, run with python/todiv/model.py from a script that is
+not kept: code 4's upper edge moved from 3.662 to 3.652 and 3.647 GHz at
+1, 0.5 and 0.25 ps, and the lower edge by under 0.2%, so the bench steps at
+0.5 ps.
 
 **Attempts at model_agreement.** The three attempts below differ only in
 how the latch's target follows the share of the tail. Attempts 1 and 2
 were run on the tt block figures of the latch bench with the model alone,
-against the edges of the lockrange bench in the CI run at commit b732921
+from a script that is not kept, against the edges of the lockrange bench in the CI run at commit b732921
 (1.37 and 3.46 GHz). Attempt 3 is the model bench itself.
 
 =======  ============================================  =============  =============  =====
