@@ -283,6 +283,14 @@ was the same as at 97b0bed. The locking range read 84.2% (1.41 to
 3.0% and is taken at the lowest frequency that divided.
 The same clean-clone run at commit 8bba55f, which added the datasheet,
 its curves and one test, took 27 min 42 s with the same figures.
+A third clean-clone run, at commit 27e31d0, which only moved the trial
+verdicts of the two searches into python/todiv/lock.py, took 32 min 24 s
+with the same figures (spec check 28 min 48 s against 23 min 40 s and
+24 min 39 s before). The CI time therefore still varies by about 5 minutes
+on this machine for the same work, and it is not yet reliably under the
+30 minutes aimed at. The cause of the spread was not isolated. The next
+cut would be the model bench's block benches, which run for about 14
+minutes under the load of the whole run before its own search can start.
 
 11. Bench faults
 ================

@@ -89,8 +89,9 @@ free-running), code 6 at ss_cold (922 MHz), code 7 at ss_hot (937 MHz),
 code 1 at ff_cold (921 MHz) and code 2 at ff_hot (929 MHz). The lockrange
 bench found each edge to 3.0% of the centre frequency, and the model bench
 found the code-4 edges to 1.5% (1.376 and 3.465 GHz, against the model's
-1.298 and 3.647 GHz). The whole CI run took 26 min 46 s on 8 cores
-(design notes, section 10).
+1.298 and 3.647 GHz). The whole CI run took 26 min 46 s on 8 cores; two
+later clean-clone runs with the same figures took 27 min 42 s and 32 min
+24 s (design notes, section 10).
 
 ## 4. Set-up
 
