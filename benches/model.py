@@ -16,14 +16,17 @@ from todiv import MeasureError, blocks, lock, model  # noqa: E402
 from todiv.bench import corner_vdd, environment, figure, guarded, note  # noqa: E402
 from todiv.quiet import quiet_sweep  # noqa: E402
 
-CLOCK_GHZ  = (0.3, 0.5, 0.7, 1.0, 1.4, 2.0, 2.45, 3.0, 3.5, 4.0, 5.0, 6.0, 8.0)
 GRID_GHZ   = tuple(float(f) for f in np.geomspace(0.6, 7.0, 28))
 MODEL_ROUNDS = 3
 # The transistor search starts from brackets this far either side of the
 # model's edges, which holds every case that model_agreement can pass.
+# Where the transistors' edge lies outside a bracket, the bracket moves
+# outward or inward by its own width, a bounded number of times, so that a
+# corner far from the model still gets a transistor figure.
 BRACKET    = 0.08
 POINTS     = 3
 ROUNDS     = 2
+MOVES      = 4
 
 
 # ----------------------------------------------------------------------------
@@ -33,8 +36,8 @@ def block_figures(folder, vdd):
     jobs = {
         "latch":  lambda: blocks.latch_figures(folder / "latch", vdd),
         "settle": lambda: blocks.settle_figures(folder / "settle", vdd),
-        "clock":  lambda: blocks.clock_gain(folder / "clock", vdd,
-                                            [ghz * 1e9 for ghz in CLOCK_GHZ]),
+        "clock":  lambda: blocks.clock_wave(folder / "clock", vdd,
+                                            [ghz * 1e9 for ghz in GRID_GHZ]),
         "quiet":  lambda: quiet_sweep(folder / "quiet", vdd),
     }
     for name in jobs:
@@ -49,6 +52,9 @@ def latch_of(figures, code):
     read = latch[f"gain_read_code{code}"]
     half = latch[f"gain_half_code{code}"]
     swing = latch[f"swing_read_code{code}"]
+
+    # the sense pair is off while its latch holds, so the node carries its loads alone
+    hold = latch[f"conductance_hold_code{code}_us"]
     return model.Latch(
         tau_s=1e-10,
         gain=read,
@@ -58,6 +64,8 @@ def latch_of(figures, code):
         steer_v=latch["steer_v"],
         tail_a=latch["tail_ua"] * 1e-6,
         bias_tau_s=figures["settle"]["tau_vbn_ns"] * 1e-9,
+        conductance_half=latch[f"load_half_code{code}_us"] / hold,
+        conductance_read=latch[f"load_read_code{code}_us"] / hold,
     )
 
 
@@ -69,7 +77,9 @@ def model_window(folder, figures, clock, code):
         raise MeasureError(f"code {code} did not free-run, so its time constant is unknown")
     latch = model.fit_tau(folder, latch_of(figures, code), figures["quiet"][code],
                           name=f"fit{code}")
-    note(f"model code {code}: tau {latch.tau_s * 1e12:.1f} ps, gain {latch.gain:.2f}, "
+    note(f"model code {code}: tau {latch.tau_s * 1e12:.1f} ps with no tail, "
+         f"load conductance {latch.conductance_half:.3f} and {latch.conductance_read:.3f} "
+         f"of its value with no tail, gain {latch.gain:.2f}, "
          f"exponent {latch.exponent:.2f}, swing {latch.swing_v * 1e3:.0f} mV, "
          f"swing exponent {latch.swing_exponent:.2f}, "
          f"free-running {figures['quiet'][code] / 1e6:.1f} MHz")
@@ -83,11 +93,9 @@ def model_window(folder, figures, clock, code):
 def transistor_edges(folder, vdd, model_low, model_high):
     lower_guess = (model_low * (1 - BRACKET), model_low * (1 + BRACKET))
     upper_guess = (model_high * (1 - BRACKET), model_high * (1 + BRACKET))
-
-    verdicts = lock.transistor_verdicts(folder, vdd, 2 * POINTS + 2, "transistors: ")
-    lower, upper = lock.search(verdicts, lower_guess, upper_guess, points=POINTS,
-                               rounds=ROUNDS, label="transistors: ")
-    return lock.range_figures(lower, upper, lower_guess, upper_guess)
+    trials = lock.transistor_verdicts(folder, vdd, 2 * POINTS + 2, "transistors: ")
+    return lock.moving_search(trials, lower_guess, upper_guess, points=POINTS, rounds=ROUNDS,
+                              moves=MOVES, label="transistors: ")
 
 
 def run():
@@ -137,19 +145,22 @@ def run():
             "model_ghz":   {code: windows[code] for code in range(8)},
             "transistors": None,
             "blocks":      {name: figures[name] for name in ("latch", "settle")},
+            "clock_gain":  {f"{hz / 1e9:.4f}": gain for hz, gain in sorted(figures["clock"].items())},
         }
         record = folder / "model_windows.json"
         record.write_text(json.dumps(summary, indent=1) + "\n")
         found = search.result()
+    error = lock.edge_error_pct((model_low, model_high), (found["f_low_ghz"], found["f_high_ghz"]))
     summary["transistors"] = [found["f_low_ghz"], found["f_high_ghz"]]
+    summary["resolution_pct"] = found["resolution_pct"]
+    summary["edge_error_pct"] = error
     record.write_text(json.dumps(summary, indent=1) + "\n")
     figure("model_low_ghz", model_low)
     figure("model_high_ghz", model_high)
     figure("f_low_ghz", found["f_low_ghz"])
     figure("f_high_ghz", found["f_high_ghz"])
     figure("resolution_pct", found["resolution_pct"])
-    figure("edge_error_pct", lock.edge_error_pct((model_low, model_high),
-                                                 (found["f_low_ghz"], found["f_high_ghz"])))
+    figure("edge_error_pct", error)
 
 
 def main():

@@ -24,8 +24,8 @@ def table(records, run):
         "",
         "The table gives the model's locking window of every code at every corner, in",
         f"GHz, from ``make model-corners`` at {run}. The last row gives the",
-        "transistors' code-4 window from the same runs, and a corner whose run",
-        "failed says so.",
+        "transistors' code-4 window from the same runs and the worse edge's error",
+        "of the model against them. A cell says where a run or search failed.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -48,6 +48,13 @@ def table(records, run):
             lines.append("     - search failed")
         else:
             lines.append(f"     - {cell(record['transistors'])}")
+    lines.append("   * - 4, edge error (%)")
+    for corner in CORNERS:
+        record = records.get(corner)
+        if record is None or record.get("edge_error_pct") is None:
+            lines.append("     - none")
+        else:
+            lines.append(f"     - {record['edge_error_pct']:.2f}")
     return "\n".join(lines) + "\n"
 
 

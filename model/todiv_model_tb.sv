@@ -14,6 +14,7 @@ module todiv_model_tb (
   // --------------------------------------------------------------------------
   real   fin_hz, clock_amp_v, tin_s, tpd_s, tstop_s, step_s;
   real   tau_s, gain, swing_v, exponent, swing_exponent, steer_v, bias_tau_s;
+  real   conductance_half, conductance_read;
   real   noise_rms_v, noise_step_s, record_from_s, record_step_s;
   int    seed;
   string out_path;
@@ -25,7 +26,7 @@ module todiv_model_tb (
   real  noise_v [4];
 
   todiv_model ring (.tick, .step_s, .tau_s, .gain, .swing_v, .exponent, .swing_exponent,
-                    .steer_v, .clock_v, .bias,
+                    .conductance_half, .conductance_read, .steer_v, .clock_v, .bias,
                     .noise1_v(noise_v[0]), .noise2_v(noise_v[1]),
                     .noise3_v(noise_v[2]), .noise4_v(noise_v[3]),
                     .vi, .vq);
@@ -78,6 +79,8 @@ module todiv_model_tb (
     swing_v        = required("swing_v");
     exponent       = required("exponent");
     swing_exponent = required("swing_exponent");
+    conductance_half = required("conductance_half");
+    conductance_read = required("conductance_read");
     steer_v        = required("steer_v");
     bias_tau_s     = required("bias_tau_s");
     noise_rms_v    = required("noise_rms_v");
@@ -93,7 +96,7 @@ module todiv_model_tb (
       $fatal(1);
     end
     if (step_s <= 0.0 || tau_s <= 0.0 || swing_v <= 0.0 || steer_v <= 0.0 ||
-        bias_tau_s <= 0.0 || noise_step_s <= 0.0 || tstop_s <= tin_s) begin
+        conductance_half <= 0.0 || conductance_read <= 0.0 || bias_tau_s <= 0.0 || noise_step_s <= 0.0 || tstop_s <= tin_s) begin
       $display("todiv_model_tb: a step, time constant, swing or run length is not positive");
       $fatal(1);
     end

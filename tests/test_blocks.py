@@ -2,6 +2,7 @@
 # test_blocks.py      Block-bench helpers on known curves
 # ============================================================================
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -205,3 +206,36 @@ def test_includes_need_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(MeasureError, match="SIGNOFF_HEADER"):
         blocks._netlist_includes(latch=False)
+
+
+# ----------------------------------------------------------------------------
+# Clock fundamental and node conductance
+# ----------------------------------------------------------------------------
+CASES = Path(__file__).parent / "cases"
+
+
+def test_fundamental_ignores_offset_harmonics_and_quarter_rate():
+    f = 2.0e9
+    t = np.linspace(0, 12e-9, 60001)
+    v = (0.3 + 0.6 * np.sin(2 * np.pi * f * t + 0.4) + 0.1 * np.sin(2 * np.pi * 3 * f * t)
+         + 0.05 * np.sin(2 * np.pi * f / 4 * t))
+    amplitude = blocks.fundamental(t, v, f, 4e-9, 8)
+    assert abs(amplitude) == pytest.approx(0.6, rel=1e-3)
+
+
+def test_fundamental_needs_the_whole_span():
+    t = np.linspace(0, 5e-9, 1001)
+    with pytest.raises(MeasureError, match="does not hold"):
+        blocks.fundamental(t, np.sin(2 * np.pi * 1e9 * t), 1e9, 2e-9, 4)
+    with pytest.raises(MeasureError, match="periods"):
+        blocks.fundamental(t, np.sin(2 * np.pi * 1e9 * t), 1e9, 2e-9, 0)
+
+
+def test_node_conductance_is_half_the_pair_admittance():
+    # 1 A across the pair drives 2 x 1693 ohm, so each node is 590.6 uS
+    assert blocks.node_conductance(CASES / "ac_node.txt") == pytest.approx(590.6e-6, rel=1e-3)
+
+
+def test_node_conductance_must_be_positive():
+    with pytest.raises(MeasureError, match="not positive"):
+        blocks.node_conductance(CASES / "ac_node_negative.txt")

@@ -63,6 +63,46 @@ def test_search_rejects_disordered_brackets():
 
 
 # ----------------------------------------------------------------------------
+# Moving brackets
+# ----------------------------------------------------------------------------
+def simulated(calls):
+    return [ghz for call in calls for ghz in call]
+
+
+def test_moving_search_keeps_brackets_that_hold_the_edges():
+    verdicts, calls = window()
+    figures = lock.moving_search(verdicts, (1.30, 1.45), (3.30, 3.60), points=3, rounds=2,
+                                 moves=4)
+    assert len(calls) == 2
+    assert figures["f_low_ghz"] >= LOW and figures["f_high_ghz"] <= HIGH
+
+
+def test_moving_search_moves_a_bracket_inward():
+    # the transistors stop dividing well under the model's upper edge
+    verdicts, calls = window(high=2.9)
+    figures = lock.moving_search(verdicts, (1.30, 1.45), (3.30, 3.60), points=3, rounds=2,
+                                 moves=4)
+    assert 2.9 - 0.02 < figures["f_high_ghz"] <= 2.9
+    assert LOW <= figures["f_low_ghz"] < LOW + 0.01
+    trials = simulated(calls)
+    assert len(trials) == len(set(trials))
+
+
+def test_moving_search_moves_a_bracket_outward():
+    verdicts, _ = window(low=1.10)
+    figures = lock.moving_search(verdicts, (1.30, 1.45), (3.30, 3.60), points=3, rounds=2,
+                                 moves=4)
+    assert 1.10 <= figures["f_low_ghz"] < 1.12
+    assert HIGH - 0.02 < figures["f_high_ghz"] <= HIGH
+
+
+def test_moving_search_gives_up_after_its_moves():
+    verdicts, _ = window(high=1.60)
+    with pytest.raises(MeasureError, match="not bracketed"):
+        lock.moving_search(verdicts, (1.30, 1.45), (3.30, 3.60), points=3, rounds=2, moves=1)
+
+
+# ----------------------------------------------------------------------------
 # Edge error
 # ----------------------------------------------------------------------------
 def test_edge_error_takes_the_worse_edge_in_both_orders():

@@ -16,10 +16,11 @@ def run(folder, out):
 
 def test_table_holds_windows_and_failed_corners(tmp_path):
     record = {"model_ghz": {str(code): [1.0 + code / 10, 3.0] for code in range(8)},
-              "transistors": [1.1, 2.9]}
+              "transistors": [1.1, 2.9], "edge_error_pct": 3.456}
     record["model_ghz"]["7"] = None
     (tmp_path / "tt.json").write_text(json.dumps(record))
-    (tmp_path / "ff_hot.json").write_text(json.dumps(dict(record, transistors=None)))
+    (tmp_path / "ff_hot.json").write_text(json.dumps(dict(record, transistors=None,
+                                                          edge_error_pct=None)))
     out = tmp_path / "table.rst"
 
     assert run(tmp_path, out).returncode == 0
@@ -27,6 +28,7 @@ def test_table_holds_windows_and_failed_corners(tmp_path):
     assert "1.40-3.00" in text and "no lock" in text
     assert text.count("run failed") == 8 * 3 and "search failed" in text
     assert "1.10-2.90" in text and "abc1234" in text
+    assert "3.46" in text and text.count("     - none") == 4
 
 
 def test_missing_or_garbled_records_fail(tmp_path):

@@ -29,6 +29,12 @@ SLICE_WORKERS = 4      # ngspice runs of the slice at once, one a code
 SETTLE_TPD   = 0.2e-9
 SETTLE_STOP  = 40e-9
 SETTLE_FINAL = 10e-9    # last part of the record that gives the final value
+CONDUCTANCE_FREQ = 1e6  # low enough that the node capacitance does not count
+WAVE_START   = 4e-9     # clock lines and ring running from the biased start
+WAVE_SPAN    = 2e-9     # least time transformed, in whole groups of 4 periods
+WAVE_POINTS  = 64       # grid points an input period for the transform
+WAVE_VIN_PP  = 0.4      # V differential, as in the harness and the model
+WAVE_WORKERS = 2
 
 BANK = {0: "w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58",
         1: "w=1 l=0.35 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16",
@@ -152,6 +158,20 @@ def period_peaks(t, v, period, span):
     return float(np.median(peaks))
 
 
+def fundamental(t, v, frequency, start, periods):
+    """Complex amplitude of v at frequency over whole periods from start."""
+    t, v = _checked("fundamental", t, v, points=10)
+    if periods < 1 or frequency <= 0:
+        raise MeasureError(f"fundamental: {periods} periods at {frequency:.4g} Hz")
+    stop = start + periods / frequency
+    if t[0] > start or t[-1] < stop - 1e-3 / frequency:
+        raise MeasureError(f"fundamental: record {t[0]:.4g} to {t[-1]:.4g} s does not hold "
+                           f"{start:.4g} to {stop:.4g} s")
+    grid = start + np.arange(periods * WAVE_POINTS) / (WAVE_POINTS * frequency)
+    values = np.interp(grid, t, v)
+    return complex(2 * np.mean(values * np.exp(-2j * math.pi * frequency * grid)))
+
+
 def gain_at(frequency, gain, targets):
     """Gain magnitude interpolated on log frequency at each target frequency."""
     frequency, magnitude = _checked("gain", frequency, np.abs(gain))
@@ -216,6 +236,10 @@ CLOCK = f"{NFET} w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74"
 TAIL  = f"{NFET} w=50 l=0.15 nf=50 ad=7.25 as=7.54 pd=64.5 ps=67.08"
 LONG  = f"{NFET} w=1 l=2.85 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 SHORT = f"{NFET} w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+
+# latch 1's sense devices, whose output conductance reading adds to the loads
+SENSE_P = "@m.x1.xmsp.msky130_fd_pr__nfet_01v8"
+SENSE_N = "@m.x1.xmsn.msky130_fd_pr__nfet_01v8"
 
 
 def _slice():
@@ -315,7 +339,12 @@ def _latch_dc_deck(folder, vdd, code):
     control += _code_pins(vdd, code)
     settle_cm = ["op", "let cm = (v(l1p) + v(l1n)) / 2", "alter vcm dc = cm"] * 2 + ["op"]
     control += ["alter vin dc = 0", "alter vclk dc = 0"] + settle_cm
-    control += ["let half = (v(l1p) + v(l1n)) / 2"]
+    control += ["let half = (v(l1p) + v(l1n)) / 2",
+                f"let gsp = {SENSE_P}[gds]",
+                f"let gsn = {SENSE_N}[gds]",
+                f"print gsp gsn > {folder / f'gdshalf{code}.txt'}",
+                f"ac lin 3 {CONDUCTANCE_FREQ:.6g} {2 * CONDUCTANCE_FREQ:.6g}",
+                f"wrdata {folder / f'ghalf{code}.txt'} v(l1p) v(l1n)"]
     control += [f"alter vbank{bit} dc = half" for bit in (2, 1, 0)]
     if code == 4:
         control += ["op", "let bankvth = @m.xbank2.msky130_fd_pr__pfet_01v8[vth]",
@@ -347,6 +376,7 @@ def _latch_read_deck(folder, vdd, input_cm):
     lines += _netlist_includes(latch=True)
     lines += _bias(0)
     lines += _dc_sources()
+    lines += ["", "* differential test current for the node conductance", "Iinj l1p l1n dc 0 ac 1"]
     lines += _slice()
     control = ["", ".control", "option num_threads=1", "set wr_singlescale", "set wr_vecnames",
                "save v(l1p) v(l1n)", f"alter vclk dc = {READ_CLOCK}"]
@@ -358,6 +388,19 @@ def _latch_read_deck(folder, vdd, input_cm):
                     f"wrdata {folder / f'read{code}.txt'} v(l1p) v(l1n)",
                     f"dc vin {-FULL_INPUT} {FULL_INPUT} {FULL_INPUT}",
                     f"wrdata {folder / f'swing{code}.txt'} v(l1p) v(l1n)"]
+
+        # node conductance with the whole tail and with none, balanced input
+        control += ["alter vin dc = 0",
+                    f"ac lin 3 {CONDUCTANCE_FREQ:.6g} {2 * CONDUCTANCE_FREQ:.6g}",
+                    f"wrdata {folder / f'gread{code}.txt'} v(l1p) v(l1n)",
+                    "op",
+                    f"let gsp = {SENSE_P}[gds]",
+                    f"let gsn = {SENSE_N}[gds]",
+                    f"print gsp gsn > {folder / f'gds{code}.txt'}",
+                    f"alter vclk dc = {-READ_CLOCK}",
+                    f"ac lin 3 {CONDUCTANCE_FREQ:.6g} {2 * CONDUCTANCE_FREQ:.6g}",
+                    f"wrdata {folder / f'ghold{code}.txt'} v(l1p) v(l1n)",
+                    f"alter vclk dc = {READ_CLOCK}"]
     control += [".endc"]
     _finish(deck, lines + control)
     return deck
@@ -395,7 +438,7 @@ def _latch_clocked_deck(folder, vdd, common, code):
     lines += _slice()
     control = ["", ".control", "option num_threads=1", "set wr_singlescale", "set wr_vecnames",
                "save v(l1p) v(l1n) v(ckp) v(ckn)"]
-    control += [f"tran 2p {CLOCK_TSTOP:.6g}",
+    control += [f"tran 10p {CLOCK_TSTOP:.6g}",
                 f"wrdata {folder / f'clocked{code}.txt'} v(l1p) v(l1n) v(ckp) v(ckn)",
                 ".endc"]
     _finish(deck, lines + control)
@@ -443,6 +486,10 @@ def latch_figures(folder, vdd):
         figures[f"common_mode_code{code}"] = common[code]
         x, y = _difference(folder / f"halfswing{code}.txt", "v(l1p)", "v(l1n)", "v-sweep")
         figures[f"swing_half_code{code}"] = end_swing(x, y)
+        node = node_conductance(folder / f"ghalf{code}.txt") * 1e6
+        sense = sum(printed(folder / f"gdshalf{code}.txt", name, 1)[0] for name in ("gsp", "gsn"))
+        figures[f"conductance_half_code{code}_us"] = node
+        figures[f"load_half_code{code}_us"] = node - sense / 2 * 1e6
 
     # steering
     id1 = "@m.xka1.msky130_fd_pr__nfet_01v8[id]"
@@ -500,7 +547,29 @@ def latch_figures(folder, vdd):
         figures[f"gain_read_code{code}"] = slope_at_zero(x, y)
         x, y = _difference(folder / f"swing{code}.txt", "v(l1p)", "v(l1n)", "v-sweep")
         figures[f"swing_read_code{code}"] = end_swing(x, y)
+        for phase in ("read", "hold"):
+            figures[f"conductance_{phase}_code{code}_us"] = node_conductance(
+                folder / f"g{phase}{code}.txt") * 1e6
+
+        # the sense pair's own output conductance, which the read phase adds
+        # to the node beside its loads
+        sense = sum(printed(folder / f"gds{code}.txt", name, 1)[0] for name in ("gsp", "gsn")) / 2
+        figures[f"sense_gds_code{code}_us"] = sense * 1e6
+        figures[f"load_read_code{code}_us"] = figures[f"conductance_read_code{code}_us"] - sense * 1e6
     return figures
+
+
+def node_conductance(path):
+    """Conductance of one latch output from the differential test current.
+
+    The test current of 1 A flows out of l1p and into l1n, so each node sees
+    half the voltage that it drives across the pair.
+    """
+    data = loop.load_ac(path, ["v(l1p)", "v(l1n)"])
+    conductance = (2 / (data["v(l1n)"] - data["v(l1p)"]))[0].real
+    if not (math.isfinite(conductance) and conductance > 0):
+        raise MeasureError(f"{path}: node conductance {conductance:.4g} S is not positive")
+    return float(conductance)
 
 
 # ----------------------------------------------------------------------------
@@ -603,3 +672,87 @@ def clock_gain(folder, vdd, freqs_hz):
     ac = loop.load_ac(data, names)
     gain = (ac["v(xdut.ckp)"] - ac["v(xdut.ckn)"]) / (ac["v(vcop_src)"] - ac["v(vcon_src)"])
     return gain_at(ac["frequency"], gain, freqs)
+
+
+# ----------------------------------------------------------------------------
+# Clock at the clock-pair gates, large signal
+# ----------------------------------------------------------------------------
+def _wave_periods(frequency):
+    # groups of four input periods, so that the ring's quarter-rate kickback
+    # falls between the bins of the transform
+    return 4 * math.ceil(WAVE_SPAN * frequency / 4)
+
+
+def _clock_wave_deck(folder, frequency):
+    name = f"clock_wave_{frequency / 1e9:.4f}"
+    deck = folder / f"{name}.sp"
+    data = folder / f"{name}.txt"
+    tstop = WAVE_START + _wave_periods(frequency) / frequency
+    step = min(10e-12, 1 / (50 * frequency))
+    lines = [f"* Todiv clock at the clock-pair gates, {frequency / 1e9:.4f} GHz, code 4"]
+    lines += _netlist_includes(latch=False)
+    lines += [
+        f".include {ROOT / 'spice' / 'todiv.spice'}",
+        "",
+        "* supplies",
+        "Vdd  vdd  0 {vdd}",
+        "Vddr vddr 0 {vdd}",
+        "",
+        "* VCO behind 50 ohm a side, starting from the biased operating point",
+        f"Vvcop vcop_src 0 dc 0.9 sin(0.9 {WAVE_VIN_PP / 4:.6g} {frequency:.9g} 0 0 0)",
+        f"Vvcon vcon_src 0 dc 0.9 sin(0.9 {WAVE_VIN_PP / 4:.6g} {frequency:.9g} 0 0 180)",
+        "Rvcop vcop_src vinp 50",
+        "Rvcon vcon_src vinn 50",
+        "",
+        "* pins, pd low, code 4, 1 kohm drive as in the harness",
+        "Iref vddr iref 50u",
+        "Vpd pdsrc 0 dc 0",
+        "Vb2 b2src 0 dc {vdd}",
+        "Vb1 b1src 0 dc 0",
+        "Vb0 b0src 0 dc 0",
+        "Rpd pdsrc pd    1k",
+        "Rb2 b2src band2 1k",
+        "Rb1 b1src band1 1k",
+        "Rb0 b0src band0 1k",
+        "",
+        "* whole IP, so that the clock pairs, tails and ring load the lines as",
+        "* they do in use; the next stage hangs on the output buffers and is left out",
+        "Xdut vinp vinn iref pd band2 band1 band0 outip outin outqp outqn vdd 0 todiv",
+        "",
+        "* seeded latch noise of the harness, which starts the ring",
+        "Inz1 xdut.ringip    xdut.ringin    dc 0 trrandom(2 10p 0 1.0u 0)",
+        "Inz2 xdut.xcore.l2p xdut.xcore.l2n dc 0 trrandom(2 10p 0 1.0u 0)",
+        "Inz3 xdut.ringqp    xdut.ringqn    dc 0 trrandom(2 10p 0 1.0u 0)",
+        "Inz4 xdut.xcore.l4p xdut.xcore.l4n dc 0 trrandom(2 10p 0 1.0u 0)",
+        "",
+        ".control",
+        "option num_threads=1",
+        "save v(xdut.ckp) v(xdut.ckn)",
+        f"tran {step:.4g} {tstop:.6g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data} v(xdut.ckp) v(xdut.ckn)",
+        ".endc",
+    ]
+    _finish(deck, lines)
+    return deck, data
+
+
+def clock_wave(folder, vdd, freqs_hz, workers=WAVE_WORKERS):
+    """Fundamental of the differential clock at the gates over the VCO's."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    freqs = [float(f) for f in freqs_hz]
+    if not freqs or any(not (math.isfinite(f) and f > 0) for f in freqs):
+        raise MeasureError(f"clock wave: frequencies {freqs} are not all positive")
+
+    def one(frequency):
+        deck, data = _clock_wave_deck(folder, frequency)
+        run_ngspice(deck, data)
+        record = wave.load(data, ["v(xdut.ckp)", "v(xdut.ckn)"])
+        amplitude = fundamental(record["time"], record["v(xdut.ckp)"] - record["v(xdut.ckn)"],
+                                frequency, WAVE_START, _wave_periods(frequency))
+        return abs(amplitude) / (WAVE_VIN_PP / 2)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return dict(zip(freqs, pool.map(one, freqs)))

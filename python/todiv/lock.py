@@ -88,9 +88,17 @@ def search(verdicts, lower, upper, points, rounds, label=""):
     return lower, upper
 
 
-def range_figures(lower, upper, guess_lower, guess_upper):
-    """Edges, range and resolution of a finished search, in GHz and %."""
-    if lower[0] == guess_lower[0] or upper[1] == guess_upper[1]:
+def range_figures(lower, upper, guess_lower, guess_upper, failed=None):
+    """Edges, range and resolution of a finished search, in GHz and %.
+
+    failed, where given, holds every frequency that was simulated and did
+    not divide, and an edge counts only where its outer bound is one of them.
+    """
+    if failed is not None:
+        unbeaten = lower[0] not in failed or upper[1] not in failed
+    else:
+        unbeaten = lower[0] == guess_lower[0] or upper[1] == guess_upper[1]
+    if unbeaten:
         raise MeasureError(f"no trial failed beyond an edge inside {guess_lower[0]} to "
                            f"{guess_upper[1]} GHz, so the locking range is not bracketed")
     f_low, f_high = lower[1], upper[0]
@@ -101,6 +109,53 @@ def range_figures(lower, upper, guess_lower, guess_upper):
         "range_pct":      (f_high - f_low) / centre * 100,
         "resolution_pct": max(lower[1] - lower[0], upper[1] - upper[0]) / centre * 100,
     }
+
+
+def moving_search(trials, lower, upper, points, rounds, moves, label=""):
+    """Search both edges, moving a bracket that does not hold its edge.
+
+    A bracket whose inner end does not divide moves inward, and one whose
+    outer end no failing trial has beaten moves outward, each by its own
+    width, at most moves times. Every frequency is simulated once. Returns
+    the figures of range_figures.
+    """
+    known = {}
+
+    def verdicts(ghzs):
+        new = [ghz for ghz in ghzs if ghz not in known]
+        if new:
+            known.update(zip(new, trials(new)))
+        return [known[ghz] for ghz in ghzs]
+
+    lower, upper = tuple(lower), tuple(upper)
+    for move in range(moves + 1):
+        try:
+            found_lower, found_upper = search(verdicts, lower, upper, points=points,
+                                              rounds=rounds, label=label)
+        except MeasureError:
+            lower_inside = known.get(lower[1]) is False
+            upper_inside = known.get(upper[0]) is False
+            if move == moves or not (lower_inside or upper_inside):
+                raise
+            if lower_inside:
+                lower = (lower[1], lower[1] * lower[1] / lower[0])
+            if upper_inside:
+                upper = (upper[0] * upper[0] / upper[1], upper[0])
+            note(f"{label}no division at an inner end, brackets moved to {lower[0]:.4f} to "
+                 f"{lower[1]:.4f} and {upper[0]:.4f} to {upper[1]:.4f} GHz")
+            continue
+
+        failed = {ghz for ghz, divides in known.items() if not divides}
+        lower_outside = found_lower[0] not in failed
+        upper_outside = found_upper[1] not in failed
+        if move == moves or not (lower_outside or upper_outside):
+            return range_figures(found_lower, found_upper, lower, upper, failed=failed)
+        lower = (lower[0] * lower[0] / lower[1], found_lower[1]) if lower_outside \
+            else tuple(found_lower)
+        upper = (found_upper[0], upper[1] * upper[1] / upper[0]) if upper_outside \
+            else tuple(found_upper)
+        note(f"{label}no failure beyond an edge, brackets moved to {lower[0]:.4f} to "
+             f"{lower[1]:.4f} and {upper[0]:.4f} to {upper[1]:.4f} GHz")
 
 
 def edge_error_pct(model, transistors):

@@ -38,13 +38,15 @@ class Latch:
     steer_v:    float
     tail_a:     float
     bias_tau_s: float
+    conductance_half: float = 1.0
+    conductance_read: float = 1.0
 
     def check(self):
         for name in ("tau_s", "gain", "swing_v", "steer_v", "tail_a", "bias_tau_s"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value > 0):
                 raise MeasureError(f"model parameter {name} = {value} is not positive")
-        for name in ("exponent", "swing_exponent"):
+        for name in ("exponent", "swing_exponent", "conductance_half", "conductance_read"):
             value = getattr(self, name)
             if not (math.isfinite(value) and 0 < value <= 2):
                 raise MeasureError(f"model parameter {name} = {value} is outside 0 to 2")
@@ -91,7 +93,9 @@ def run(folder, name, latch, fin, clock_amp_v, tstop, tin, tpd, record_from=0.0,
         "fin_hz": fin, "clock_amp_v": clock_amp_v, "tin_s": tin, "tpd_s": tpd,
         "tstop_s": tstop, "step_s": STEP, "tau_s": latch.tau_s, "gain": latch.gain,
         "swing_v": latch.swing_v, "exponent": latch.exponent,
-        "swing_exponent": latch.swing_exponent, "steer_v": latch.steer_v,
+        "swing_exponent": latch.swing_exponent,
+        "conductance_half": latch.conductance_half,
+        "conductance_read": latch.conductance_read, "steer_v": latch.steer_v,
         "bias_tau_s": latch.bias_tau_s, "noise_rms_v": latch.noise_rms_v,
         "noise_step_s": NOISE_STEP, "record_from_s": record_from,
         "record_step_s": RECORD_STEP,
