@@ -20,9 +20,15 @@ def measure_all():
     for name, value in blocks.latch_figures(folder, vdd).items():
         figure(name, value)
 
-    gains = blocks.clock_gain(folder, vdd, [mhz * 1e6 for mhz in CLOCK_MHZ])
+    freqs = [mhz * 1e6 for mhz in CLOCK_MHZ]
+    gains = blocks.clock_gain(folder, vdd, freqs)
     for mhz in CLOCK_MHZ:
         figure(f"clock_gain_{mhz}mhz", gains[mhz * 1e6])
+
+    # the same path in a transient of the whole IP, at 400 mV p-p
+    waves = blocks.clock_wave(folder / "wave", vdd, freqs)
+    for mhz in CLOCK_MHZ:
+        figure(f"clock_wave_{mhz}mhz", waves[mhz * 1e6])
 
 
 def main():

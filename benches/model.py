@@ -36,7 +36,7 @@ def block_figures(folder, vdd):
     jobs = {
         "latch":  lambda: blocks.latch_figures(folder / "latch", vdd),
         "settle": lambda: blocks.settle_figures(folder / "settle", vdd),
-        "clock":  lambda: blocks.clock_wave(folder / "clock", vdd,
+        "clock":  lambda: blocks.clock_gain(folder / "clock", vdd,
                                             [ghz * 1e9 for ghz in GRID_GHZ]),
         "quiet":  lambda: quiet_sweep(folder / "quiet", vdd),
     }
@@ -64,8 +64,7 @@ def latch_of(figures, code):
         steer_v=latch["steer_v"],
         tail_a=latch["tail_ua"] * 1e-6,
         bias_tau_s=figures["settle"]["tau_vbn_ns"] * 1e-9,
-        conductance_half=latch[f"load_half_code{code}_us"] / hold,
-        conductance_read=latch[f"load_read_code{code}_us"] / hold,
+        conductance_ratio=latch[f"load_read_code{code}_us"] / hold,
     )
 
 
@@ -78,8 +77,8 @@ def model_window(folder, figures, clock, code):
     latch = model.fit_tau(folder, latch_of(figures, code), figures["quiet"][code],
                           name=f"fit{code}")
     note(f"model code {code}: tau {latch.tau_s * 1e12:.1f} ps with no tail, "
-         f"load conductance {latch.conductance_half:.3f} and {latch.conductance_read:.3f} "
-         f"of its value with no tail, gain {latch.gain:.2f}, "
+         f"load conductance reading {latch.conductance_ratio:.3f} of its value with no tail, "
+         f"gain {latch.gain:.2f}, "
          f"exponent {latch.exponent:.2f}, swing {latch.swing_v * 1e3:.0f} mV, "
          f"swing exponent {latch.swing_exponent:.2f}, "
          f"free-running {figures['quiet'][code] / 1e6:.1f} MHz")

@@ -210,3 +210,41 @@ division, is the wake row at every corner.
        schematic and again on the extracted core. Every block worked and
        every row held (design notes, section 15).
      - ``make crossed`` (benches/crossed.toml), outside CI
+
+3. Review of the model, the CI time and the band code
+=====================================================
+
+The specification stood with one binding row unmet when the model, the CI
+run and the datasheet were reviewed together. The table gives the three
+findings and the runs that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - The model's code-4 window was wider than the transistors' at both
+       edges at tt (5.66% against 5%), and at ss_cold and ss_hot the
+       transistors stopped dividing 8% under the model's upper edge, where
+       the transistor search gave up.
+     - Serious
+     - MODEL_FIX
+     - model_agreement at tt; ``make model-corners`` at every corner
+   * - M2
+     - The whole CI took 26 to 32 minutes of wall time and 171 minutes of
+       CPU time on 8 cores, so the divide-by-4/5 stage, which adds devices
+       to every whole-IP run, had no room.
+     - Serious
+     - CI_FIX
+     - the clean-clone CI times recorded in the design notes, section 10
+   * - M3
+     - The datasheet said how the band search of the benches picks a code,
+       but not how the SoC does, nor whether one code serves every corner.
+     - Minor
+     - CODES_FIX
+     - ``make codes`` and its table (datasheet, section 5)

@@ -9,11 +9,10 @@
 // The target saturates at the settled swing of the read current's share and
 // is shaped by tanh with the small-signal gain of that share. Gain and swing
 // follow the share by the powers that the latch bench gives between the
-// whole tail and half of it. The load conductance follows the share on the
-// parabola through its values with no tail (where the time constant is
-// tau_s), with half the tail and with the whole tail, the last two given
-// against the first. The exponential step is exact for a target held over
-// the step, so the step may reach tau.
+// whole tail and half of it. The load conductance moves linearly with the
+// share, from its value with no tail, where the time constant is tau_s, to
+// conductance_ratio times that with the whole tail. The exponential step is
+// exact for a target held over the step, so the step may reach tau.
 module todiv_latch_rn (
   input  logic tick,
   input  real  step_s,
@@ -22,8 +21,7 @@ module todiv_latch_rn (
   input  real  swing_v,
   input  real  exponent,
   input  real  swing_exponent,
-  input  real  conductance_half,
-  input  real  conductance_read,
+  input  real  conductance_ratio,
   input  real  share,
   input  real  noise_v,
   input  real  vin,
@@ -39,8 +37,7 @@ module todiv_latch_rn (
       slope  = gain * (share ** exponent);
       level  = swing_v * (share ** swing_exponent);
       target = level * $tanh(slope * vin / level) + noise_v;
-      tau    = tau_s / (1.0 + share * ((4.0 * conductance_half - conductance_read - 3.0)
-                                     + share * (2.0 * conductance_read - 4.0 * conductance_half + 2.0)));
+      tau    = tau_s / (1.0 + (conductance_ratio - 1.0) * share);
     end else begin
       slope  = 0.0;
       level  = 0.0;

@@ -13,8 +13,7 @@ module todiv_model (
   input  real  swing_v,
   input  real  exponent,
   input  real  swing_exponent,
-  input  real  conductance_half,
-  input  real  conductance_read,
+  input  real  conductance_ratio,
   input  real  steer_v,
   input  real  clock_v,
   input  real  bias,
@@ -38,19 +37,19 @@ module todiv_model (
   end
 
   todiv_latch_rn latch1 (.tick, .step_s, .tau_s, .gain, .swing_v, .exponent, .swing_exponent,
-                         .conductance_half, .conductance_read,
+                         .conductance_ratio,
                          .share(bias * share),         .noise_v(noise1_v),
                          .vin(ring_in), .vout(v1));
   todiv_latch_rn latch2 (.tick, .step_s, .tau_s, .gain, .swing_v, .exponent, .swing_exponent,
-                         .conductance_half, .conductance_read,
+                         .conductance_ratio,
                          .share(bias * (1.0 - share)), .noise_v(noise2_v),
                          .vin(v1), .vout(v2));
   todiv_latch_rn latch3 (.tick, .step_s, .tau_s, .gain, .swing_v, .exponent, .swing_exponent,
-                         .conductance_half, .conductance_read,
+                         .conductance_ratio,
                          .share(bias * share),         .noise_v(noise3_v),
                          .vin(v2), .vout(v3));
   todiv_latch_rn latch4 (.tick, .step_s, .tau_s, .gain, .swing_v, .exponent, .swing_exponent,
-                         .conductance_half, .conductance_read,
+                         .conductance_ratio,
                          .share(bias * (1.0 - share)), .noise_v(noise4_v),
                          .vin(v3), .vout(v4));
 

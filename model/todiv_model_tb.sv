@@ -13,8 +13,7 @@ module todiv_model_tb (
   // Run settings, all from plusargs
   // --------------------------------------------------------------------------
   real   fin_hz, clock_amp_v, tin_s, tpd_s, tstop_s, step_s;
-  real   tau_s, gain, swing_v, exponent, swing_exponent, steer_v, bias_tau_s;
-  real   conductance_half, conductance_read;
+  real   tau_s, gain, swing_v, exponent, swing_exponent, conductance_ratio, steer_v, bias_tau_s;
   real   noise_rms_v, noise_step_s, record_from_s, record_step_s;
   int    seed;
   string out_path;
@@ -26,7 +25,7 @@ module todiv_model_tb (
   real  noise_v [4];
 
   todiv_model ring (.tick, .step_s, .tau_s, .gain, .swing_v, .exponent, .swing_exponent,
-                    .conductance_half, .conductance_read, .steer_v, .clock_v, .bias,
+                    .conductance_ratio, .steer_v, .clock_v, .bias,
                     .noise1_v(noise_v[0]), .noise2_v(noise_v[1]),
                     .noise3_v(noise_v[2]), .noise4_v(noise_v[3]),
                     .vi, .vq);
@@ -79,8 +78,7 @@ module todiv_model_tb (
     swing_v        = required("swing_v");
     exponent       = required("exponent");
     swing_exponent = required("swing_exponent");
-    conductance_half = required("conductance_half");
-    conductance_read = required("conductance_read");
+    conductance_ratio = required("conductance_ratio");
     steer_v        = required("steer_v");
     bias_tau_s     = required("bias_tau_s");
     noise_rms_v    = required("noise_rms_v");
@@ -96,7 +94,7 @@ module todiv_model_tb (
       $fatal(1);
     end
     if (step_s <= 0.0 || tau_s <= 0.0 || swing_v <= 0.0 || steer_v <= 0.0 ||
-        conductance_half <= 0.0 || conductance_read <= 0.0 || bias_tau_s <= 0.0 || noise_step_s <= 0.0 || tstop_s <= tin_s) begin
+        conductance_ratio <= 0.0 || bias_tau_s <= 0.0 || noise_step_s <= 0.0 || tstop_s <= tin_s) begin
       $display("todiv_model_tb: a step, time constant, swing or run length is not positive");
       $fatal(1);
     end

@@ -42,8 +42,7 @@ def test_clock_path_does_not_extrapolate():
 
 @pytest.mark.parametrize("field, value", [("tau_s", 0.0), ("gain", -1.0), ("exponent", 2.5),
                                           ("swing_v", float("nan")), ("swing_exponent", 0.0),
-                                          ("conductance_read", 0.0),
-                                          ("conductance_half", -1.0)])
+                                          ("conductance_ratio", 0.0)])
 def test_latch_rejects_bad_parameters(field, value):
     with pytest.raises(MeasureError):
         replace(LATCH, **{field: value}).check()
@@ -118,7 +117,7 @@ def test_stiffer_hold_and_slower_read_narrow_the_window(binary, tmp_path):
     grid = [1.0 + 0.25 * k for k in range(21)]
     reference = model.fit_tau(tmp_path, LATCH, 971e6, name="plain")
     plain = model.window(tmp_path, reference, CLOCK, "plain", grid, rounds=1, workers=2)
-    loaded = replace(LATCH, conductance_half=0.88, conductance_read=0.73)
+    loaded = replace(LATCH, conductance_ratio=0.73)
     fitted = model.fit_tau(tmp_path, loaded, 971e6, name="loaded")
     assert fitted.tau_s < reference.tau_s
     narrow = model.window(tmp_path, fitted, CLOCK, "loaded", grid, rounds=1, workers=2)

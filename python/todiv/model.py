@@ -38,15 +38,14 @@ class Latch:
     steer_v:    float
     tail_a:     float
     bias_tau_s: float
-    conductance_half: float = 1.0
-    conductance_read: float = 1.0
+    conductance_ratio: float = 1.0
 
     def check(self):
         for name in ("tau_s", "gain", "swing_v", "steer_v", "tail_a", "bias_tau_s"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value > 0):
                 raise MeasureError(f"model parameter {name} = {value} is not positive")
-        for name in ("exponent", "swing_exponent", "conductance_half", "conductance_read"):
+        for name in ("exponent", "swing_exponent", "conductance_ratio"):
             value = getattr(self, name)
             if not (math.isfinite(value) and 0 < value <= 2):
                 raise MeasureError(f"model parameter {name} = {value} is outside 0 to 2")
@@ -94,8 +93,7 @@ def run(folder, name, latch, fin, clock_amp_v, tstop, tin, tpd, record_from=0.0,
         "tstop_s": tstop, "step_s": STEP, "tau_s": latch.tau_s, "gain": latch.gain,
         "swing_v": latch.swing_v, "exponent": latch.exponent,
         "swing_exponent": latch.swing_exponent,
-        "conductance_half": latch.conductance_half,
-        "conductance_read": latch.conductance_read, "steer_v": latch.steer_v,
+        "conductance_ratio": latch.conductance_ratio, "steer_v": latch.steer_v,
         "bias_tau_s": latch.bias_tau_s, "noise_rms_v": latch.noise_rms_v,
         "noise_step_s": NOISE_STEP, "record_from_s": record_from,
         "record_step_s": RECORD_STEP,
