@@ -3,6 +3,7 @@ Todiv blockpower: supply power of each block at 2.45 GHz, code 4
 * blockpower.sp          Whole IP at 2.45 GHz with one supply per block
 * ============================================================================
 .include todiv_split.spice
+.include loads.spice
 
 .param fin=2.45e9 vin_pp=0.4 inoise=1.0u tnoise=10p
 
@@ -37,21 +38,12 @@ Rb0 b0src band0 1k
 * device under test
 Xdut vinp vinn iref pd band2 band1 band0 outip outin outqp outqn vddbias vddin vddcore vddouti vddoutq 0 todiv_split
 
-* next-stage loads on their own supply and bias
-Irefl vddr irefl 50u
-Xlbias irefl 0 0 0 0 lvbn lvck lvbin lbk2 lbk1 lbk0 vddl 0 todiv_bias
-Xloadi outip outin lckip lckin lvbn lvbin lvck vddl 0 todiv_inbuf
-Xloadq outqp outqn lckqp lckqn lvbn lvbin lvck vddl 0 todiv_inbuf
-Clckip lckip 0 40f
-Clckin lckin 0 40f
-Clckqp lckqp 0 40f
-Clckqn lckqn 0 40f
-
-* seeded latch noise, as in benches/harness.spice
-Inz1 xdut.ringip    xdut.ringin    dc 0 trrandom(2 {tnoise} 0 {inoise} 0)
-Inz2 xdut.xcore.l2p xdut.xcore.l2n dc 0 trrandom(2 {tnoise} 0 {inoise} 0)
-Inz3 xdut.ringqp    xdut.ringqn    dc 0 trrandom(2 {tnoise} 0 {inoise} 0)
-Inz4 xdut.xcore.l4p xdut.xcore.l4n dc 0 trrandom(2 {tnoise} 0 {inoise} 0)
+* next-stage loads and seeded latch noise, as in benches/harness.spice
+Xlbias vddl vddr 0 lvbn lvck lvbin todiv_load_bias
+Xloadi outip outin lvbn lvbin lvck vddl 0 todiv_load
+Xloadq outqp outqn lvbn lvbin lvck vddl 0 todiv_load
+Xnoise xdut.ringip xdut.ringin xdut.xcore.l2p xdut.xcore.l2n
++ xdut.ringqp xdut.ringqn xdut.xcore.l4p xdut.xcore.l4n todiv_noise inoise={inoise} tnoise={tnoise}
 
 .save v(vinp) v(vinn) v(outip) v(outin) v(outqp) v(outqn) i(vbias) i(vin) i(vcore) i(vouti) i(voutq)
 .tran 10p 52.2n

@@ -5,6 +5,7 @@ Todiv core: drawn core clocked at 2.45 GHz, code 4
 .include ../spice/todiv_bias.spice
 .include ../spice/todiv_inbuf.spice
 .include ../spice/todiv_outbuf.spice
+.include loads.spice
 
 .param fin=2.45e9 vclk_pp=0.66 inoise=1.0u tnoise=10p
 
@@ -62,21 +63,11 @@ Cwoin outin 0 10f
 Cwoqp outqp 0 10f
 Cwoqn outqn 0 10f
 
-* next-stage loads on their own supply and bias, as in benches/harness.spice
-Irefl vddr irefl 50u
-Xlbias irefl 0 0 0 0 lvbn lvck lvbin lbk2 lbk1 lbk0 vddl 0 todiv_bias
-Xloadi outip outin lckip lckin lvbn lvbin lvck vddl 0 todiv_inbuf
-Xloadq outqp outqn lckqp lckqn lvbn lvbin lvck vddl 0 todiv_inbuf
-Clckip lckip 0 40f
-Clckin lckin 0 40f
-Clckqp lckqp 0 40f
-Clckqn lckqn 0 40f
-
-* seeded latch noise, as in benches/harness.spice
-Inz1 ip        in        dc 0 trrandom(2 {tnoise} 0 {inoise} 0)
-Inz2 xcore.l2p xcore.l2n dc 0 trrandom(2 {tnoise} 0 {inoise} 0)
-Inz3 qp        qn        dc 0 trrandom(2 {tnoise} 0 {inoise} 0)
-Inz4 xcore.l4p xcore.l4n dc 0 trrandom(2 {tnoise} 0 {inoise} 0)
+* next-stage loads and seeded latch noise, as in the whole-IP benches
+Xlbias vddl vddr 0 lvbn lvck lvbin todiv_load_bias
+Xloadi outip outin lvbn lvbin lvck vddl 0 todiv_load
+Xloadq outqp outqn lvbn lvbin lvck vddl 0 todiv_load
+Xnoise ip in xcore.l2p xcore.l2n qp qn xcore.l4p xcore.l4n todiv_noise inoise={inoise} tnoise={tnoise}
 
 .save v(clkp) v(clkn) v(ip) v(in) v(qp) v(qn)
 .tran 10p 52.2n

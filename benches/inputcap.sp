@@ -3,6 +3,7 @@ Todiv inputcap: input admittance at 2.45 GHz, pd low, code 4
 * inputcap.sp          Differential and common-mode input admittance
 * ============================================================================
 .include ../spice/todiv.spice
+.include loads.spice
 
 * The AC drive is 0.5 V on each side, antiphase (acn = -0.5) for the
 * differential run and in phase for the common-mode run.
@@ -35,15 +36,10 @@ Rb0 b0src band0 1k
 * device under test
 Xdut vinp vinn iref pd band2 band1 band0 outip outin outqp outqn vdd 0 todiv
 
-* next-stage loads on their own supply and bias, as in benches/harness.spice
-Irefl vddr irefl 50u
-Xlbias irefl 0 0 0 0 lvbn lvck lvbin lbk2 lbk1 lbk0 vddl 0 todiv_bias
-Xloadi outip outin lckip lckin lvbn lvbin lvck vddl 0 todiv_inbuf
-Xloadq outqp outqn lckqp lckqn lvbn lvbin lvck vddl 0 todiv_inbuf
-Clckip lckip 0 40f
-Clckin lckin 0 40f
-Clckqp lckqp 0 40f
-Clckqn lckqn 0 40f
+* next-stage loads, as in benches/harness.spice
+Xlbias vddl vddr 0 lvbn lvck lvbin todiv_load_bias
+Xloadi outip outin lvbn lvbin lvck vddl 0 todiv_load
+Xloadq outqp outqn lvbn lvbin lvck vddl 0 todiv_load
 
 * The currents into vinp and vinn come from the drops across the 50 ohm
 * source resistors.

@@ -52,11 +52,8 @@ Cnrp  nop   0 4f
 Cnrn  non   0 4f
 Cnop  noutp 0 10f
 Cnon  noutn 0 10f
-Irefnl vddn irefnl 50u
-Xnlbias irefnl 0 0 0 0 nlvbn nlvck nlvbin nlbk2 nlbk1 nlbk0 vddn 0 todiv_bias
-Xnload  noutp noutn nlckp nlckn nlvbn nlvbin nlvck vddn 0 todiv_inbuf
-Cnlckp  nlckp 0 40f
-Cnlckn  nlckn 0 40f
+Xnlbias vddn vddn 0 nlvbn nlvck nlvbin todiv_load_bias
+Xnload  noutp noutn nlvbn nlvbin nlvck vddn 0 todiv_load
 
 .tran 10p 52.2n
 
