@@ -5,7 +5,7 @@ Todiv blockpower: supply power of each block at 2.45 GHz, code 4
 .include todiv_split.spice
 .include loads.spice
 
-.param fin=2.45e9 vin_pp=0.4 inoise=1.0u tnoise=10p
+.param fin=2.45e9 vin_pp=0.4
 
 * supplies, one per block
 Vbias vddbias 0 {vdd}
@@ -43,7 +43,7 @@ Xlbias vddl vddr 0 lvbn lvck lvbin todiv_load_bias
 Xloadi outip outin lvbn lvbin lvck vddl 0 todiv_load
 Xloadq outqp outqn lvbn lvbin lvck vddl 0 todiv_load
 Xnoise xdut.ringip xdut.ringin xdut.xcore.l2p xdut.xcore.l2n
-+ xdut.ringqp xdut.ringqn xdut.xcore.l4p xdut.xcore.l4n todiv_noise inoise={inoise} tnoise={tnoise}
++ xdut.ringqp xdut.ringqn xdut.xcore.l4p xdut.xcore.l4n todiv_noise
 
 .save v(vinp) v(vinn) v(outip) v(outin) v(outqp) v(outqn) i(vbias) i(vin) i(vcore) i(vouti) i(voutq)
 .tran 10p 52.2n

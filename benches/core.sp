@@ -7,7 +7,7 @@ Todiv core: drawn core clocked at 2.45 GHz, code 4
 .include ../spice/todiv_outbuf.spice
 .include loads.spice
 
-.param fin=2.45e9 vclk_pp=0.66 inoise=1.0u tnoise=10p
+.param fin=2.45e9 vclk_pp=0.66
 
 * supplies
 Vdd  vdd  0 {vdd}
@@ -67,7 +67,7 @@ Cwoqn outqn 0 10f
 Xlbias vddl vddr 0 lvbn lvck lvbin todiv_load_bias
 Xloadi outip outin lvbn lvbin lvck vddl 0 todiv_load
 Xloadq outqp outqn lvbn lvbin lvck vddl 0 todiv_load
-Xnoise ip in xcore.l2p xcore.l2n qp qn xcore.l4p xcore.l4n todiv_noise inoise={inoise} tnoise={tnoise}
+Xnoise ip in xcore.l2p xcore.l2n qp qn xcore.l4p xcore.l4n todiv_noise
 
 .save v(clkp) v(clkn) v(ip) v(in) v(qp) v(qn)
 .tran 10p 52.2n

@@ -23,11 +23,13 @@ Clckn  lckn vss 40f
 * Seeded latch noise
 * ----------------------------------------------------------------------------
 * Transient devices are silent, so each latch output pair gets a seeded
-* Gaussian current sized from the latch .noise run (noise bench). 1.0 uA is
-* the smallest corner's figure rounded down, so that no corner starts from
-* more noise than its own.
+* Gaussian current sized from the latch .noise run (noise bench). 0.45 uA is
+* the smallest corner's figure at 50 ps steps rounded down, so that no corner
+* starts from more noise than its own. ngspice cuts its time step at every
+* step of the noise, and 10 ps steps nearly tripled the time points of every
+* transient.
 .subckt todiv_noise l1p l1n l2p l2n l3p l3n l4p l4n
-+ inoise=1.0u tnoise=10p
++ inoise=0.45u tnoise=50p
 Inz1 l1p l1n dc 0 trrandom(2 {tnoise} 0 {inoise} 0)
 Inz2 l2p l2n dc 0 trrandom(2 {tnoise} 0 {inoise} 0)
 Inz3 l3p l3n dc 0 trrandom(2 {tnoise} 0 {inoise} 0)
