@@ -23,6 +23,11 @@ T_PD       = 0.2e-9
 INPUTS_GHZ = (2.30, 2.45, 2.60)
 RUN_NS     = 52.2
 
+# A whole sign-off keeps eight bench runs going at once, and this bench runs
+# at ten corner and amplitude points of them, so its three inputs run one
+# after another rather than adding processes on top of the eight.
+WORKERS = 1
+
 
 # ----------------------------------------------------------------------------
 # Code ranking from the quiet sweep
@@ -41,7 +46,7 @@ def divide(folder, vdd, code, vin_pp):
     runs = [Run(name=f"code{code}_{ghz:.2f}", tstop=RUN_NS * 1e-9, fin=ghz * 1e9,
                 vin_pp=vin_pp, tpd=T_PD, codes=[(0.0, code)]) for ghz in INPUTS_GHZ]
     results = []
-    for ghz, record in zip(INPUTS_GHZ, simulate_all(folder, runs, vdd)):
+    for ghz, record in zip(INPUTS_GHZ, simulate_all(folder, runs, vdd, workers=WORKERS)):
         try:
             division = measure.judge(record.t, record.vin, record.vi, record.vq, T_PD)
             swing = division.swing_v if division.divides else 0.0
