@@ -6,7 +6,7 @@
 .include loads.spice
 
 .subckt todiv_harness vdd vddl vddr vss pdsrc b2src b1src b0src vinp vinn outip outin outqp outqn
-+ fin=2.45e9 vin_pp=0.4 tin=0
++ fin=2.45e9 vin_pp=0.4 tin=0 inoise=0.45u tnoise=50p
 
 * VCO, 100 ohm differential, vin_pp differential peak to peak
 Vvcop vcop_src vss sin(0.9 {vin_pp/4} {fin} {tin} 0 0)
@@ -31,6 +31,6 @@ Xlbias vddl vddr vss lvbn lvck lvbin todiv_load_bias
 Xloadi outip outin lvbn lvbin lvck vddl vss todiv_load
 Xloadq outqp outqn lvbn lvbin lvck vddl vss todiv_load
 Xnoise xdut.ringip xdut.ringin xdut.xcore.l2p xdut.xcore.l2n
-+ xdut.ringqp xdut.ringqn xdut.xcore.l4p xdut.xcore.l4n todiv_noise
++ xdut.ringqp xdut.ringqn xdut.xcore.l4p xdut.xcore.l4n todiv_noise inoise={inoise} tnoise={tnoise}
 
 .ends todiv_harness
