@@ -166,23 +166,30 @@ over 30 samples (section 9).
 ngspice devices make no noise in a transient, and a perfectly balanced ring
 would sit at its balanced point because the clock reaches every latch in
 common mode. Every bench that starts the ring therefore injects a seeded
-Gaussian current (trrandom, 10 ps steps) across each latch output pair. The
-size comes from a .noise run of one latch at the quiet operating point, code
-4, with half of a 0.5 mA tail (``make noise``, final latch).
+Gaussian current (trrandom, 50 ps steps, benches/loads.spice) across each
+latch output pair. The size comes from a .noise run of one latch at the
+quiet operating point, code 4, with half of a 0.5 mA tail. The table below
+gives the noise bench as ``make noise`` runs it (``signoff sim
+signoff/todiv.toml noise --corner CORNER --samples 0``) on the files of
+commit 46dc156.
 
 =======  =================  ===========================
-Corner   Noise (pA/rtHz)    Current sigma at 10 ps (uA)
+Corner   Noise (pA/rtHz)    Current sigma at 50 ps (uA)
 =======  =================  ===========================
-tt       5.10               1.14
-ss_hot   5.46               1.22
-ff_cold  4.67               1.04
+tt       5.10               0.510
+ss_hot   5.51               0.551
+ff_cold  4.65               0.465
 =======  =================  ===========================
 
 The noise column is the output current noise density at 1 GHz. The
-benches use 1.0 uA, the smallest corner's figure rounded down, so that no
-corner starts from more noise than its own would give. An earlier draft of
-the latch, with 0.15 um load units, gave 1.15 to 1.32 uA and ran with
-1.3 uA.
+benches use 0.45 uA, under the smallest corner's figure, so that no corner
+starts from more noise than its own would give. Steps of 50 ps hold the
+density within 1 dB up to 5 GHz.
+
+The benches first ran with 1.0 uA at 10 ps steps, the same density, and an
+earlier draft of the latch, with 0.15 um load units, ran with 1.3 uA. The
+10 ps steps nearly tripled the CPU time of every transient, so the step was
+widened to 50 ps (section 10).
 
 9. Figures of the first cut
 ===========================
@@ -291,6 +298,211 @@ on this machine for the same work, and it is not yet reliably under the
 30 minutes aimed at. The cause of the spread was not isolated. The next
 cut would be the model bench's block benches, which run for about 14
 minutes under the load of the whole run before its own search can start.
+
+**Failure, CI bound by total CPU.** The clean-clone runs of ``.ci/run``
+took 26 to 32 minutes of wall time on 8 cores and 171 minutes of CPU
+time, so even a perfectly packed run needed about 21 minutes.
+
+**Cause.** The profile below was taken at commit 4358df8, one bench at one
+corner at a time, with ``/usr/bin/time -v signoff sim signoff/todiv.toml
+BENCH --corner CORNER --samples 0`` (user plus system time of signoff and
+its ngspice children). The band run covers one input amplitude, half of the
+``signoff sim`` run, which also ran the 200 mV point of small_input. The
+lockrange run used three workers in place of five, which does not change
+its CPU time. One quadrature sample is ``ngspice -b`` on the typical deck
+of that run with the mismatch switch on (seed 7). Each fault is the
+typical bench at tt on a clone with the fault's patch applied. The machine
+was shared with two other design runs (load average 5 to 11), so every
+time is that of a loaded machine, and repeats of the typical deck spread
+from 48 to 55 s. The runs of a whole run follow the rows of
+signoff/todiv.limits.toml: quadrature's 30 samples run at the typical
+corner alone, because the row names no corners, band runs at five corners
+for divide_corners and wake and again at 200 mV for small_input, and
+divide_typical and power share one typical run. The model bench is left
+out. The CI run's 171 minutes less these 110 and the few minutes of
+installs, tests, layout and the core's checks leave about 55 minutes for
+it, which is an estimate.
+
+=======================================  ======  =======  ====  =========  =====
+Bench                                    Corner  CPU (s)  Runs  CPU (min)  Share
+=======================================  ======  =======  ====  =========  =====
+band, one input amplitude                tt      292      10    48.7       44%
+lockrange                                tt      1852     1     30.9       28%
+quadrature, one sample                   tt      47       30    23.5       21%
+pushing                                  tt      108      1     1.8        1.6%
+core (signoff/todiv_core.toml)           tt      58       1     1.0        0.9%
+stability                                tt      12       5     1.0        0.9%
+ring_without_inversion, typical          tt      50       1     0.8        0.8%
+typical                                  tt      48       1     0.8        0.7%
+vbn_mirror_sized_as_tail, typical        tt      39       1     0.7        0.6%
+powerdown                                ff_hot  26       1     0.4        0.4%
+Total                                                           109.6
+=======================================  ======  =======  ====  =========  =====
+
+ngspice's own report (``rusage``) on the typical deck shows where the time
+goes: 23257 time points for 52.2 ns, none rejected, with 2.7 Newton
+iterations each. A trrandom source sets a breakpoint at every step of its
+noise, and after each breakpoint ngspice restarts at a tenth of the step
+and doubles it. With the four noise sources at 10 ps steps the time step
+never grew past 4 ps, whatever the .tran step or the tolerances.
+
+**Fix.** Each candidate below was tried on its own against today's files.
+Candidates (a) and (b) ran as ``ngspice -b`` on the typical deck of the
+profile run, edited, except where a ``signoff sim`` run is named.
+
+=========================================  ==================================  ====
+Candidate                                  CPU                                 Kept
+=========================================  ==================================  ====
+(a) load bias without its 14 idle devices  -9% on every whole-IP transient     no
+(a) load bias from three ideal sources     -14% on every whole-IP transient    no
+(b) reltol of 2e-3 in place of 1e-3        -2% of the iterations               no
+(b) 20 ps .tran step, with 50 ps noise     -58% on top of the noise step       no
+(c) two rounds of five trials an edge      +80% on the lockrange bench         no
+(d) band bench on one worker               none                                yes
+(e) noise at 50 ps steps of 0.45 uA        -55 to -64% on each bench it cuts   yes
+=========================================  ==================================  ====
+
+(a) The stripped load bias is todiv_bias with pd low and code 0 less the
+power-down inverter, the off switches, the kick capacitor and the bank
+drivers. It set the loads' vbn, vck and vbin to the same six digits and
+left the typical figures at tt within 0.1 mV and 0.01 degrees, and the
+band figures at ss_cold at 676 mV, 10.4 ns and 665 mV on code 6
+(``signoff sim`` on commit dd1db3e with the copy in benches/loads.spice).
+The quadrature row moved from -3.09 / +2.30 to -3.09 / +2.21 degrees over
+its 30 samples in the same way, because the loads' devices then take other mismatch draws, so
+it was not kept. Three ideal sources at the tt bias voltages in place of
+the whole load bias raised the typical swing by 3.3 mV, because the loads'
+bias lines lost their own impedance. The stripped copy saved 9% in a
+paired run beside today's deck, which is the better guide on a loaded
+machine, and the ideal sources about 14% in a run of their own.
+
+(b) A reltol of 2e-3 left the time points as they were and cut the Newton
+iterations by 2.2%, with the typical figures unchanged, which is too
+little to loosen a tolerance for. Once the noise steps are 50 ps the .tran
+step sets the time points, and a 20 ps step moved the typical quadrature
+error from -0.03 to +0.21 degrees, so every transient stays at 10 ps.
+
+(c) With ``POINTS = 5`` and ``ROUNDS = 2`` in benches/lockrange.py the
+search runs 21 trials in two rounds against 13 in three, and reaches
+each edge to 2.2% against 3.0%. On the 50 ps noise of (e) it read 84.2%
+(1.40 to 3.43 GHz, where the three rounds read 1.41 to 3.46 GHz on the
+same noise), and it took 1234 s of CPU time against 686 s for the three
+rounds. The longest trial of each round sets the bench's wall time, which
+fell from three trials near the lower edge to two. The search is no
+longer the longest path of a whole run once (e) is in, so the extra CPU
+time buys nothing, and the three rounds stay. python/todiv/lock.py is
+unchanged, so the model bench searches as before.
+
+(d) signoff hands out one of the machine's eight cores to each bench run
+and keeps eight running (``-j`` defaults to the core count), and a command
+bench's own workers come on top of its one. A whole run holds 50 bench
+runs, in the order of its rows: typical, band at five corners, lockrange,
+30 quadrature samples, pushing, powerdown, stability at five corners, the
+model bench, then band at five corners again for small_input. With three
+band workers, the first eight runs (typical, five band runs, lockrange and
+one quadrature sample) held 22 ngspice processes, and the last six (the
+model bench with up to eight workers and five band runs) 23. The band bench
+now runs its three inputs one after another, so a band run is one process
+and these counts fall to 12 and 13. A band run then takes about 1.5
+minutes at the 50 ps noise, well inside the run. The lockrange
+bench keeps a worker for each of the five trials of a round, because it
+is the longest search among the first eight runs, and stability keeps the
+two injection runs of a loop side by side, which take seconds. The model
+bench sizes its own workers.
+
+(e) The noise sources step every 50 ps with 0.45 uA, the same density as
+1.0 uA at 10 ps (section 8). On the typical deck the time points fell from
+23257 to 8357 and the CPU time by 55%. The free-running quiet ring and the
+power-down current moved by more than the scatter of the noise draw: over
+three seeds each, pushing read 4.41% against 4.36% and the power-down
+current 0.0029 uA against 0.0032 uA. The pushing and powerdown decks
+therefore keep 1.0 uA at 10 ps steps (commit 17fb91a). That keeps their
+2.3 CPU-minutes a run, 1.4 more than at 50 ps, and gives today's figures
+exactly. Every other
+figure moves only within the scatter that the noise draw itself gives on
+today's benches. The table below gives that scatter, from today's decks
+(commit 4358df8) run with ngspice's seed set to 1 to 5.
+
+====================================  ======  ======  ======  ======  ======
+Figure, today's benches               Seed 1  Seed 2  Seed 3  Seed 4  Seed 5
+====================================  ======  ======  ======  ======  ======
+typical ratio, tt                     3.9999  4.0000  4.0001
+typical quadrature error, tt (deg)    -0.04   -0.03   -0.01
+wake at 2.30 GHz, tt, code 3 (ns)     9.57    9.57    9.57    9.56    7.82
+wake at 2.30 GHz, ss_cold, code 6     10.45   10.88   10.89
+(ns)
+supply pushing, tt (%)                4.36    4.34    4.39
+power-down current, ff_hot (uA)       0.0032  0.0030  0.0032
+====================================  ======  ======  ======  ======  ======
+
+The wake is the first output period from which the I phase stays within
+5 degrees to the end of the run, so a draw that leaves the ring later or
+earlier in its settling moves the wake by whole input periods, 0.43 ns at
+2.30 GHz. With the 50 ps noise the same 2.30 GHz runs gave 10.00, 7.82 and
+9.57 ns at tt and 10.89, 8.71, 9.14 and 10.88 ns at ss_cold for seeds 1 to
+4, so both noise forms give the same states. The power-down figure is a
+few nA against 2 uA, and the noise currents make most of it.
+
+The table below sets the figures of the CI run at commit 35e283f against
+the benches after the cuts. The band runs (``signoff sim -j 1
+signoff/todiv.toml band --corner CORNER --samples 0``) and stability were
+run on commit bf565b7, pushing and powerdown on commit 17fb91a, and the
+typical, lockrange, quadrature (``--samples 30``) and core runs on the
+files of commit 46dc156, from a scratch clone whose lockrange bench used
+two workers. Later commits do not change those benches. The model bench
+was not run.
+
+=================  ======================  ======================  ==============================
+Row                CI run at 35e283f       After the cuts          Note
+=================  ======================  ======================  ==============================
+divide_typical     3.9999                  4.0001                  draw scatter 3.9999 to 4.0001
+divide_corners     676 mV                  676 mV (676.10)         ss_cold, code 6
+wake               10.4 ns                 10.9 ns (10.889)        ss_cold at 2.30 GHz, where
+                                                                   seeds 2 and 3 of today's deck
+                                                                   read 10.88 and 10.89 ns
+lock_range         84.2% (1.41 to          84.2% (1.41 to          the same 13 trial verdicts
+                   3.46 GHz)               3.46 GHz)
+quadrature         -3.09 / +2.30 deg       -3.10 / +2.30 deg       30 samples at tt
+supply_pushing     4.36%                   4.36% (4.3568)          10 ps noise kept
+power              6.44 mW                 6.44 mW (6.4380)
+powerdown_current  0.0032 uA               0.0032 uA (0.0031894)   10 ps noise kept
+bias_stability     60.7 deg                60.7 deg (60.745)       ss_hot, AC
+small_input        665 mV                  665 mV (664.83)         ss_cold, code 6
+core_divide        4.0001, 1385 mV         4.0000, 1385 mV         signoff/todiv_core.toml
+=================  ======================  ======================  ==============================
+
+At tt the band bench chose code 3 (899.92 MHz against 899.95 MHz) and read
+776.08 mV against 776.11 mV, and at ss_cold code 6 (922.32 MHz against
+922 MHz in the CI run). Its wake at tt read 10.00 ns against 9.57 ns, one
+input period later, as for the ss_cold wake above.
+
+The table below gives the CPU time of each bench after the cuts, from the
+same runs, with the run counts of the profile above. The band time is that
+of the one-worker runs, and the fault times are the typical deck's, since
+the faults were not run again.
+
+=======================================  ======  =======  ====  =========
+Bench                                    Corner  CPU (s)  Runs  CPU (min)
+=======================================  ======  =======  ====  =========
+band, one input amplitude                tt      81       10    13.5
+lockrange                                tt      686      1     11.4
+quadrature, one sample                   tt      19.1     30    9.6
+pushing                                  tt      112      1     1.9
+stability                                ss_hot  11       5     0.9
+core (signoff/todiv_core.toml)           tt      26       1     0.4
+typical                                  tt      22       1     0.4
+the two faults, typical                  tt      22       2     0.7
+powerdown                                ff_hot  25       1     0.4
+Total                                                           39.2
+=======================================  ======  =======  ====  =========
+
+The benches profiled above therefore take about 39 CPU-minutes in place of
+110, a cut of 64%. The model bench also runs its quiet sweep and its
+transistor trials on the harness, so it gets cheaper too, while its latch,
+settle and clock-gain decks do not change. The whole CI was not run here.
+Without the model bench, the remaining CPU time would keep 8 cores busy for
+about 5 minutes, so the spec check's wall time will be set by the model
+bench, which starts as the 45th of the 50 runs, rather than by total CPU.
 
 11. Bench faults
 ================
@@ -785,8 +997,9 @@ to their values at half the tail. The share is
 clock-pair gates, which is the VCO's differential amplitude times the clock
 path's gain at the input frequency. The tail current rises after pd with
 the settling constant of vbn, and the ring starts from seeded Gaussian
-currents of 1.0 uA at 10 ps steps across each latch's loads, as in the
-transistor benches. Each code's tau is fitted so that the model's quiet
+currents of 1.0 uA at 10 ps steps across each latch's loads. That is the
+density that the transistor benches inject, now as 0.45 uA at 50 ps steps
+(section 8). Each code's tau is fitted so that the model's quiet
 ring runs at the transistors' quiet frequency of that code. The quiet ring
 is autonomous, so its frequency scales exactly with 1/tau.
 

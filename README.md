@@ -129,14 +129,17 @@ common mode behind 50 ohm each, loads each output pair with a powered
 todiv_inbuf on a supply of its own, and feeds iref from a 50 uA source on a
 supply of its own. Digital pins are driven through 1 kohm with 50 ps edges.
 Benches that start the ring inject seeded Gaussian noise currents (trrandom,
-1.0 uA at 10 ps steps) across each latch output pair, because devices are
+0.45 uA at 50 ps steps) across each latch output pair, because devices are
 silent in a transient. The figure comes from the latch .noise run of
-`make noise` (design notes, section 8).
+`make noise` (design notes, section 8). The pushing and powerdown decks keep
+the same density at 10 ps steps of 1.0 uA (design notes, section 10). The
+loads and the noise sources are subcircuits of benches/loads.spice, which
+the harness and the core, inputcap, blockpower and jitter decks place.
 
 | Bench | Form | Figures |
 |---|---|---|
 | typical | benches/typical.sp with benches/post.py | ratio, power_mw |
-| band | benches/band.py, a quiet run stepping all eight codes, then the code nearest 925 MHz free-running at 2.30, 2.45 and 2.60 GHz (and its neighbour if one fails) | swing_mv, wake_ns, code, free_mhz |
+| band | benches/band.py, a quiet run stepping all eight codes, then the code nearest 925 MHz free-running at 2.30, 2.45 and 2.60 GHz, one run after another (and its neighbour if one fails) | swing_mv, wake_ns, code, free_mhz |
 | lockrange | benches/lockrange.py, code 4, three rounds of two trials per edge, 60 output periods judged | range_pct, f_low_ghz, f_high_ghz, resolution_pct |
 | quadrature | the typical deck with one mismatch sample a run | error_deg |
 | pushing | benches/pushing.sp, quiet ring at vdd - 0.1, vdd, vdd + 0.1 | pushing_pct, free_mhz |
