@@ -49,7 +49,24 @@ def test_latch_rejects_bad_parameters(field, value):
 
 
 def test_noise_is_the_seeded_current_across_both_loads():
-    assert LATCH.noise_rms_v == pytest.approx(2 * 1e-6 * 0.7 / 0.5e-3)
+    assert LATCH.noise_rms_v(1e-6) == pytest.approx(2 * 1e-6 * 0.7 / 0.5e-3)
+
+
+def test_noise_follows_the_harness(tmp_path):
+    step, current = model.bench_noise()
+    assert step > 0 and current > 0
+    harness = tmp_path / "harness.spice"
+    harness.write_text(".subckt todiv_harness a b\n+ fin=2.45e9 inoise=0.45u tnoise=50p\n.ends\n")
+    assert model.bench_noise(harness) == pytest.approx((50e-12, 0.45e-6))
+
+
+@pytest.mark.parametrize("header", ["+ fin=2.45e9 inoise=0.45u", "+ inoise=0.45x tnoise=50p",
+                                    "+ inoise=-1u tnoise=50p"])
+def test_noise_needs_both_defaults(tmp_path, header):
+    harness = tmp_path / "harness.spice"
+    harness.write_text(f".subckt todiv_harness a b\n{header}\n.ends\n")
+    with pytest.raises(MeasureError):
+        model.bench_noise(harness)
 
 
 def test_missing_binary_fails(tmp_path):

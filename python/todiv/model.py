@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import lock, measure
+from . import lock, measure, netlist
 from .bench import ROOT, Record, note
 from .errors import MeasureError
 
@@ -17,8 +17,7 @@ BINARY = ROOT / "build" / "model" / "todiv_model"
 
 STEP         = 0.5e-12
 RECORD_STEP  = 4e-12
-NOISE_STEP   = 10e-12
-NOISE_RMS_A  = 1.0e-6
+HARNESS      = ROOT / "benches" / "harness.spice"
 VCO_AMP_V    = 0.2
 SEED         = 1
 
@@ -50,11 +49,41 @@ class Latch:
             if not (math.isfinite(value) and 0 < value <= 2):
                 raise MeasureError(f"model parameter {name} = {value} is outside 0 to 2")
 
-    @property
-    def noise_rms_v(self):
-        # The seeded current of the transistor benches across the pair's two
-        # loads, each swing_v / tail_a.
-        return 2 * NOISE_RMS_A * self.swing_v / self.tail_a
+    def noise_rms_v(self, current_a):
+        # the seeded current of the transistor benches across the pair's two
+        # loads, each swing_v / tail_a
+        return 2 * current_a * self.swing_v / self.tail_a
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix, such as 0.45u."""
+    text = text.strip().lower()
+    scale = SUFFIX.get(text[-1:], 1.0) if text else 1.0
+    body = text[:-1] if text[-1:] in SUFFIX else text
+    try:
+        return float(body) * scale
+    except ValueError:
+        raise MeasureError(f"{text!r} is not a SPICE number") from None
+
+
+def bench_noise(path=HARNESS):
+    """Step and current of the seeded latch noise of the transistor trials."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"{path} cannot be read ({error})") from None
+    header = netlist.subcircuit(text, "todiv_harness", str(path))[0]
+    defaults = dict(field.split("=", 1) for field in header.split() if "=" in field)
+    missing = [name for name in ("tnoise", "inoise") if name not in defaults]
+    if missing:
+        raise MeasureError(f"{path}: todiv_harness sets no default {' or '.join(missing)}")
+    step, current = spice_number(defaults["tnoise"]), spice_number(defaults["inoise"])
+    if not (step > 0 and current > 0):
+        raise MeasureError(f"{path}: noise step {step} s and current {current} A")
+    return step, current
 
 
 class ClockPath:
@@ -88,14 +117,15 @@ def run(folder, name, latch, fin, clock_amp_v, tstop, tin, tpd, record_from=0.0,
     out = Path(folder) / f"{name}.txt"
     if out.exists():
         out.unlink()
+    noise_step, noise_a = bench_noise()
     settings = {
         "fin_hz": fin, "clock_amp_v": clock_amp_v, "tin_s": tin, "tpd_s": tpd,
         "tstop_s": tstop, "step_s": STEP, "tau_s": latch.tau_s, "gain": latch.gain,
         "swing_v": latch.swing_v, "exponent": latch.exponent,
         "swing_exponent": latch.swing_exponent,
         "conductance_ratio": latch.conductance_ratio, "steer_v": latch.steer_v,
-        "bias_tau_s": latch.bias_tau_s, "noise_rms_v": latch.noise_rms_v,
-        "noise_step_s": NOISE_STEP, "record_from_s": record_from,
+        "bias_tau_s": latch.bias_tau_s, "noise_rms_v": latch.noise_rms_v(noise_a),
+        "noise_step_s": noise_step, "record_from_s": record_from,
         "record_step_s": RECORD_STEP,
     }
     arguments = [str(binary)] + [f"+{key}={value:.9g}" for key, value in settings.items()]
