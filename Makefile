@@ -10,7 +10,7 @@ CONFIG  := signoff/todiv.toml
 CORE    := signoff/todiv_core.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test pytest signoff sweep coverage crossed noise figures curves lock layout extract layout-png model model-corners clean
+.PHONY: sim test pytest signoff sweep coverage crossed noise figures curves lock layout extract layout-png model model-corners codes clean
 
 # ----------------------------------------------------------------------------
 # Everyday targets
@@ -89,6 +89,26 @@ model-corners: extract model
 	done; \
 	$(PYTHON) doc/model_table.py build/model-corners --run "$$(git rev-parse --short HEAD)" \
 	  --out doc/model_windows.rst || status=1; \
+	exit $$status
+
+# Every band code at every locked corner, outside CI, and doc/code_table.rst
+# from the records. A corner whose run fails is tabulated as failed and the
+# target still ends non-zero.
+codes: extract
+	rm -rf build/codes
+	mkdir -p build/codes
+	status=0; \
+	for corner in $(CORNERS); do \
+	  if $(SIGNOFF) sim $(CONFIG) codes --corner $$corner --samples 0 \
+	      > build/codes/$$corner.log 2>&1; then \
+	    cp build/signoff/todiv.sim.codes/spec/codes/$$corner/codes.json \
+	      build/codes/$$corner.json || status=1; \
+	  else \
+	    status=1; \
+	  fi; \
+	done; \
+	$(PYTHON) doc/code_table.py build/codes --run "$$(git rev-parse --short HEAD)" \
+	  --out doc/code_table.rst || status=1; \
 	exit $$status
 
 # ----------------------------------------------------------------------------

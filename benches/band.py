@@ -3,7 +3,6 @@
 # band.py          Band-code search and division at one corner
 # ============================================================================
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
@@ -11,51 +10,14 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from todiv import MeasureError, measure  # noqa: E402
-from todiv.bench import Run, corner_vdd, environment, figure, guarded, note, simulate_all  # noqa: E402
+from todiv.band import divide, ranked_codes  # noqa: E402
+from todiv.bench import corner_vdd, environment, figure, guarded, note  # noqa: E402
 from todiv.quiet import quiet_sweep  # noqa: E402
 
-# The quiet ring shares each tail between two latches, while under the clock
-# the reading latch takes all of it and runs slower. A code that free-runs
-# near 925 MHz therefore locks around 2.45 GHz, not 3.6 GHz (design notes).
-TARGET_MHZ = 925.0
-
-T_PD       = 0.2e-9
-INPUTS_GHZ = (2.30, 2.45, 2.60)
-RUN_NS     = 52.2
-
 
 # ----------------------------------------------------------------------------
-# Code ranking from the quiet sweep
+# Code choice from the quiet sweep and the three inputs
 # ----------------------------------------------------------------------------
-def ranked_codes(free):
-    running = [code for code in free if free[code] > 0]
-    if not running:
-        raise MeasureError("the quiet ring did not run on any code")
-    return sorted(running, key=lambda code: abs(math.log(free[code] / (TARGET_MHZ * 1e6))))
-
-
-# ----------------------------------------------------------------------------
-# Division at the three inputs
-# ----------------------------------------------------------------------------
-def divide(folder, vdd, code, vin_pp):
-    runs = [Run(name=f"code{code}_{ghz:.2f}", tstop=RUN_NS * 1e-9, fin=ghz * 1e9,
-                vin_pp=vin_pp, tpd=T_PD, codes=[(0.0, code)]) for ghz in INPUTS_GHZ]
-    results = []
-    for ghz, record in zip(INPUTS_GHZ, simulate_all(folder, runs, vdd)):
-        try:
-            division = measure.judge(record.t, record.vin, record.vi, record.vq, T_PD)
-            swing = division.swing_v if division.divides else 0.0
-            wake = division.wake_s
-            note(f"code {code} at {ghz:.2f} GHz: divides {division.divides}, "
-                 f"wake {wake * 1e9:.2f} ns, swing {division.swing_v * 1e3:.0f} mV, "
-                 f"ratio {division.ratio:.4f}, error {division.error_deg:.2f} deg")
-        except MeasureError as error:
-            swing, wake = 0.0, record.t[-1] - T_PD
-            note(f"code {code} at {ghz:.2f} GHz: does not divide ({error})")
-        results.append((swing, wake))
-    return results
-
-
 def score(results):
     dividing = sum(1 for swing, _ in results if swing > 0)
     return (dividing, -max(wake for _, wake in results))
@@ -76,7 +38,8 @@ def search(quiet):
     ranked = ranked_codes(free)
     best = None
     for code in ranked[:2]:
-        results = divide(folder, vdd, code, vin_pp)
+        results = [(verdict.row_swing_v, verdict.wake_s)
+                   for verdict in divide(folder, vdd, code, vin_pp)]
         if best is None or score(results) > score(best[1]):
             best = (code, results)
         if all(swing > 0 for swing, _ in results):
