@@ -93,7 +93,10 @@ model-corners: extract model
 
 # Every band code at every locked corner, outside CI, and doc/code_table.rst
 # from the records. A corner whose run fails is tabulated as failed and the
-# target still ends non-zero.
+# target still ends non-zero. signoff empties the bench's run folder at the
+# next corner, so each corner's notes are kept beside its record.
+CODES_RUN := build/signoff/todiv.sim.codes/spec/codes
+
 codes: extract
 	rm -rf build/codes
 	mkdir -p build/codes
@@ -101,11 +104,11 @@ codes: extract
 	for corner in $(CORNERS); do \
 	  if $(SIGNOFF) sim $(CONFIG) codes --corner $$corner --samples 0 \
 	      > build/codes/$$corner.log 2>&1; then \
-	    cp build/signoff/todiv.sim.codes/spec/codes/$$corner/codes.json \
-	      build/codes/$$corner.json || status=1; \
+	    cp $(CODES_RUN)/$$corner/codes.json build/codes/$$corner.json || status=1; \
 	  else \
 	    status=1; \
 	  fi; \
+	  cp $(CODES_RUN)/$$corner/command.log build/codes/$$corner.notes 2>/dev/null; \
 	done; \
 	$(PYTHON) doc/code_table.py build/codes --run "$$(git rev-parse --short HEAD)" \
 	  --out doc/code_table.rst || status=1; \

@@ -161,6 +161,92 @@ ff_cold  1     921
 ff_hot   2     929
 =======  ====  ======================
 
+5.1. Choosing the code in the SoC
+---------------------------------
+
+The band search picks a code in simulation at a named corner, while a part
+in the SoC does not know its corner. The codes bench (benches/codes.py)
+therefore runs the whole IP on every code at each corner of section 3, in
+the band search's 52.2 ns runs from pd release at 2.30, 2.45 and 2.60 GHz,
+with a 400 mV and with a 200 mV p-p differential input. It also counts the
+quiet frequency of every code with the input off. Division and wake are
+judged as for the divide_corners and wake rows. The tables below come from
+``make codes`` at commit 2f235cd, which ran the bench at the five corners
+on the extracted core with no mismatch.
+
+.. include:: code_table.rst
+
+At 400 mV codes 2 to 5 divide all three inputs at every corner, and at
+200 mV codes 1 and 2 do. Code 2 therefore serves every corner at both
+amplitudes, with a worst wake of 10.5 ns (ss_cold, 400 mV) and a smallest
+swing of 669 mV (ss_cold, 200 mV) in the same run. Its margin is one code
+at two corners, because code 1 fails 2.60 GHz at ss_hot with 400 mV and
+code 3 fails 2.30 GHz at ff_hot with 200 mV. Where these corners cover the
+part, the band pins can be held at code 2 (band2 low, band1 high, band0
+low).
+
+The procedure below picks the code from the part's own quiet frequency,
+which follows its process, supply and temperature. It needs a counter on
+the I output, or behind the next divider's input, clocked by the SoC's
+reference.
+
+1. Stop the VCO, or hold its output at its common mode, so that the input
+   is quiet, and release pd. A running input can lock the ring, and the
+   count would then read a quarter of the VCO's frequency.
+2. Set code 0, wait at least 20 ns, and count the rising edges of outip
+   over a fixed gate of reference periods, for example 1 us.
+3. Step the code up to 7 and count each code in the same way, from at
+   least 5 ns after its step.
+4. Take the code whose count is nearest 925 MHz times the gate, as a
+   ratio.
+5. Start the VCO and lock the synthesizer at both ends of the band. If
+   either end fails, take the next nearest code, which lies on the other
+   side of 925 MHz.
+
+The quiet sweep of the bench counted code 0 from 13 ns after pd release and
+every other code from 3 ns after its step, so the waits above leave margin.
+A 1 us gate resolves 1 MHz, 0.1% of the target, so the accuracy of the
+choice is set by the code step. The table below gives the code that steps
+2 to 4 pick at each corner, from the same run, with its offset from
+925 MHz, the quiet step to the codes on either side, and the longest wake
+over the three inputs at each amplitude.
+
+=======  ====  =====  ======  =============  ============  ============
+Corner   Code  Quiet  Offset  Step down /    Wake, 400 mV  Wake, 200 mV
+               (MHz)          up
+=======  ====  =====  ======  =============  ============  ============
+tt       3     900    -2.7%   8.1 / 7.8%     9.6 ns        9.0 ns
+ss_cold  6     922    -0.3%   5.6 / 5.4%     10.4 ns       10.0 ns
+ss_hot   7     937    +1.3%   5.2% / none    9.6 ns        11.4 ns
+ff_cold  1     921    -0.5%   11.1 / 10.9%   7.8 ns        9.1 ns
+ff_hot   2     929    +0.4%   9.7 / 9.5%     8.7 ns        9.1 ns
+=======  ====  =====  ======  =============  ============  ============
+
+The code step near 925 MHz is 5.2 to 11.1% of the quiet frequency, so the
+picked code can lie up to about 5.5% from the target, and at the five
+corners it lies within 2.7%. The picked code divides all three inputs at
+both amplitudes at every corner, so step 5 was never needed, and every
+corner has codes that divide the whole band at 200 mV. The picks are the
+codes of the band search in the CI run, and their worst figures there were
+the same (676 mV and 10.4 ns at ss_cold). The code picked at either
+temperature of a process also divides the whole band at the other
+temperature at both amplitudes (codes 6 and 7 at ss, 1 and 2 at ff), so it
+need not be picked again as the die warms or cools between these corners.
+
+The procedure does not hold everywhere with the margin above. At ff_hot
+with 200 mV, code 2 at 929 MHz divides and code 3 at 1017 MHz fails 2.30
+GHz, so there the highest quiet frequency that divides the band lies
+between those two. A part near that corner whose nearest code sits more
+than 0.4% above 925 MHz is not covered by these figures, and only step 5
+brings it back to the code below. At ss_hot the picked code is the top of
+the bank, so a slower part has no faster code to step to. The figures
+cover the five corners at three input frequencies without mismatch. The
+crossed corners of the design notes (section 15), and supplies and
+temperatures between the corners, were not run with this bench.
+
+5.2. Model locking windows
+--------------------------
+
 .. include:: model_windows.rst
 
 6. Power

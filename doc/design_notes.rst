@@ -908,3 +908,74 @@ parameters, would not see. With the chosen slip the mirror's diode takes
 buffer tail from 1.45 to 0.49 mA, and the ring no longer regenerates
 under the clock (8 mV p-p at the latch outputs), so the ratio is 127.
 Codes 5 to 7 no longer free-run.
+
+21. Band code in the SoC
+========================
+
+The codes bench (benches/codes.py) gives the figures of the procedure for
+choosing the band code in the SoC (datasheet, section 5.1). It runs the
+quiet sweep, then every code at 2.30, 2.45 and 2.60 GHz with 400 and with
+200 mV p-p in the band search's 52.2 ns runs from pd release, two ngspice
+runs at a time, and writes a record of every run. The band bench and the
+codes bench judge their runs with the same functions (python/todiv/band.py).
+A code that fails in these runs did not divide in the last eight output
+periods of the run, as the divide rows judge it, and it may still lock
+later.
+
+``make codes`` at commit 2f235cd ran the bench at the five corners one after
+another in one clone and wrote doc/code_table.rst. It took 1 h 41 min 28 s
+of wall time and 201 min of CPU time on 8 cores shared with other work (load
+average 7 to 12). The table below gives each corner's wall time and the
+codes that divided all three inputs.
+
+=======  ===========  ==================  ==================
+Corner   Wall time    Whole band, 400 mV  Whole band, 200 mV
+=======  ===========  ==================  ==================
+tt       20 min 32 s  0 to 7              0 to 5
+ss_cold  20 min 26 s  1 to 7              0 to 7
+ss_hot   19 min 52 s  2 to 7              1 to 7
+ff_cold  19 min 23 s  0 to 6              0 to 4
+ff_hot   21 min 14 s  0 to 5              0 to 2
+=======  ===========  ==================  ==================
+
+The tt time includes the layout and extraction of the target (about 15 s).
+The bench's time-out of 40 minutes is about twice a corner's time under
+that load. At ss_cold and ss_hot code 0 fails 2.60 GHz with 400 mV, while
+at ss_cold it divides with 200 mV, so a larger input narrows the top of the
+lowest codes' windows there. The cause was not analysed.
+
+The bench was checked against the band bench at tt. ``signoff sim
+signoff/todiv.toml band --corner tt --samples 0`` at commit 4358df8, before
+the division moved into python/todiv/band.py, chose code 3 at 899.95 MHz,
+and its notes for code 3 gave the same wakes and swings as the codes
+bench's record at both amplitudes (9.57, 9.39 and 9.24 ns and 786, 781 and
+776 mV at 400 mV, 8.67, 8.97 and 8.84 ns at 200 mV). The same command at
+commit 2f235cd printed the same notes, byte for byte. The codes that the
+procedure picks at the five corners are the band search's codes in the CI
+run at 35e283f, with the same worst swing (676 mV) and wake (10.4 ns) at
+ss_cold.
+
+**Failure, band runs side by side.** The first band run of that check
+started two quiet sweeps at once and would have gone on to six division
+runs at once, on a machine shared with other work.
+
+**Cause.** ``signoff sim`` runs every variant of a bench's rows side by
+side. The band bench feeds divide_corners and wake at 400 mV and the
+small_input stretch row at 200 mV, and each variant's search starts its
+three division runs at once.
+
+**Fix.** The run was stopped during its quiet sweeps. Both band runs of the
+check were made with simulate_all limited to one run at a time in an
+uncommitted copy, so two ngspice runs went at once. The decks and the judge
+are unchanged by that limit.
+
+**Failure, notes of the corners.** The notes of every division run at tt,
+ss_cold, ss_hot and ff_cold were lost in the run at 2f235cd. Only their
+records were kept.
+
+**Cause.** ``signoff sim`` keeps one run folder for a bench and empties it
+when the next corner starts.
+
+**Fix.** ``make codes`` now copies each corner's notes to
+build/codes/CORNER.notes beside its record. Every figure of the datasheet
+comes from the records.

@@ -145,6 +145,7 @@ silent in a transient. The figure comes from the latch .noise run of
 | stability | benches/stability.py, AC loop gain of the vck, vbin and vbn loops of todiv_bias by Tian's probe at the gate of each output device, pd low, code 4, quiet input | phase_margin_deg |
 | core | benches/core.sp with benches/post.py, the drawn core alone (below) | ratio, swing_mv |
 | quiet | band.py --quiet, no row (`make sweep`, `make coverage`) | free_mhz_code0 to 7 |
+| codes | benches/codes.py, the quiet sweep, then every code at 2.30, 2.45 and 2.60 GHz with 400 and with 200 mV p-p in the band bench's runs from pd release, two runs at a time, with a JSON record of every run, no row (`make codes`) | codes_400mv, codes_200mv, nearest_code, nearest_free_mhz, nearest_offset_pct |
 | noise | benches/noise.sp, latch .noise, no row (`make noise`) | inoise_pa, sigma_ua |
 | latch | benches/latch.py, the latch slice (latch 1 driven, latches 2 to 4, clock pairs and tails as in the core, schematic latches) at DC, clocked at 2.45 GHz and in AC, and the clock path's AC gain, no row | gain_half_codeN, gain_read_codeN, swing_half_codeN, swing_read_codeN, steer_v, tail_ua, cap_share_code4_pct, cap_share_code7_pct, swing_clocked_mv, clock_gain_NNNNmhz and more |
 | settle | benches/settle.py, the whole IP from pd release, no row | tau_vbn_ns, tau_vck_ns, tau_vbin_ns, t99_vbn_ns and more |
@@ -182,6 +183,7 @@ doc/design_notes.rst.
 | `make noise` | the latch .noise run at tt, ss_hot and ff_cold |
 | `make figures` | the gatetuned, inputcap, blockpower and jitter benches at tt |
 | `make model-corners` | the model bench at the five corners, and doc/model_windows.rst from its records (generated) |
+| `make codes` | the codes bench at the five corners, and doc/code_table.rst from its records (generated) |
 | `make curves` | doc/curves/*.png from named runs (generated; installs matplotlib in a venv of its own) |
 
 ## 6. Layout
