@@ -172,7 +172,11 @@ with a 400 mV and with a 200 mV p-p differential input. It also counts the
 quiet frequency of every code with the input off. Division and wake are
 judged as for the divide_corners and wake rows. The tables below come from
 ``make codes`` at commit 2f235cd, which ran the bench at the five corners
-on the extracted core with no mismatch.
+on the extracted core with no mismatch. That commit still injected the
+latch noise at 10 ps steps of 1.0 uA, which the benches now inject at
+50 ps steps of 0.45 uA with the same density, so a wake in these tables can
+differ from a run of today's benches by the scatter of the noise draw
+(design notes, section 10).
 
 .. include:: code_table.rst
 

@@ -1178,6 +1178,8 @@ ff_cold  19 min 23 s  0 to 6              0 to 4
 ff_hot   21 min 14 s  0 to 5              0 to 2
 =======  ===========  ==================  ==================
 
+The run predates the noise injection at 50 ps steps (section 10), so its
+runs injected 1.0 uA at 10 ps steps. It was not repeated after that change.
 The tt time includes the layout and extraction of the target (about 15 s).
 The bench's time-out of 40 minutes is about twice a corner's time under
 that load. At ss_cold and ss_hot code 0 fails 2.60 GHz with 400 mV, while
