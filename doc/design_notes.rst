@@ -1102,15 +1102,86 @@ edges to 1.5% of their centre). The lower edge is the worse one there
 attempt, with a 1 ps model step, gave 1.297 and 3.663 GHz against 1.375
 and 3.471 GHz, also 5.66%.
 
-The model's window is wider than the transistors' at both ends by about
-the same share, which points at too much loop gain or injection in the
-model. Two known approximations remain. The clock path is the small-signal
-AC gain at the quiet operating point, while the large-signal clock on the
-gates in a transistor trial at 3.4 GHz was 0.488 V, 10% under the AC
-figure. A weaker clock raises both edges, which brings the lower edge in
-and pushes the upper one out. The latch figures come from the schematic
-slice, while the ring is the extracted core. model_agreement stays in
-signoff/pending as unmet, with the figure of the CI run.
+The model's window was wider than the transistors' at both ends by about
+the same share. Two known approximations remained: the clock path was the
+small-signal AC gain at the quiet operating point, and one time constant
+served both the reading and the holding latch.
+
+**Fourth attempt.** Each change below was made on its own. Every figure at
+tt is the model on the block figures of the model bench run at tt in
+``make model-corners`` at commit 9a263f6 (the transistor edges 1.3678 and
+3.4578 GHz of the same run, found to 1.36% of their centre), run with
+python/todiv/model.py from a script that is not kept, except attempt 4d,
+which ran on the block figures of a latch bench at commit fc9174d with the
+model noise then at 1.0 uA in 10 ps steps, against transistor edges of
+1.3694 and 3.4725 GHz. Those came from a search of the lockrange trials
+to 0.3% of their centre at tt (``lock.search`` from 1.33 to 1.40 and 3.42
+to 3.56 GHz, three trials an edge in two rounds, on the harness of commit
+4358df8, from a script that is not kept). The large-signal clock of 4a and
+4c is the clock bench's at the same corner, from a run of blocks.clock_wave
+at commit fc9174d.
+
+=======  ============================================  =============  ===============  =====
+Attempt  Change                                        Model edges    Errors, lower /  Worse
+                                                       (GHz)          upper            edge
+=======  ============================================  =============  ===============  =====
+3        none, on the same block figures               1.294 / 3.647  -5.38 / +5.47%   5.47%
+4a       clock from the transient clock bench          1.320 / 3.672  -3.49 / +6.20%   6.20%
+4b       load conductance of each phase, r = 0.728     1.440 / 3.293  +5.26 / -4.76%   5.26%
+4c       4a and 4b together                            1.472 / 3.344  +7.63 / -3.30%   7.63%
+4d       4c with the conductance at half the tail as   1.440 / 3.270  +5.14 / -5.83%   5.83%
+         a third point (a parabola in the share)
+4e       node conductance in place of the load's,      1.242 / 3.780  -9.16 / +9.31%   9.31%
+         with the sense pair's output conductance,
+         r = 1.130, AC clock
+=======  ============================================  =============  ===============  =====
+
+The kept model is 4b. It agrees best at tt, and the model bench of the CI
+runs is this model (section 10 gives those runs).
+
+The large-signal clock (4a) is 7.4 to 10.9% weaker than the AC gain over
+the grid, and it raised both edges, the lower by 2.0% and the upper by
+0.7%. The note of attempt 3, that a weaker clock raises both edges, holds.
+It brings the lower edge in but pushes the upper one out, so on its own it
+left the worse edge further out.
+
+The load conductance (4b) falls from 590.6 uS with no tail to 526.3 uS
+with half the tail and 430.2 uS with the whole tail on code 4 at tt, because
+the PMOS units lose overdrive to the drop of the read current. After the fit
+to the same quiet frequency the reading latch is slower and the holding one
+decays faster, which pulls both edges in by about 10%. That overshot the
+transistors at both edges, so the window is now narrower than theirs at
+tt. With the clock of 4a as well (4c), the lower edge moved out further.
+
+The sense pair's own output conductance is 237.1 uS on each side at the
+balanced read point, which lifts the node's conductance with the whole
+tail to 667.4 uS against 590.6 uS with none (r = 1.130). Taken as the
+node's time constant (4e), it moves both edges the other way, by about 4%
+against attempt 3, to errors of about 9%. The transistors sit between the load's and the
+node's figures, so neither the loads alone nor the whole node at its
+balanced point sets the time constant that the edges see. The model's
+single-pole latch with a share-dependent conductance cannot tell the two
+apart, which is the limit of this model's form.
+
+The latch figures that the model reads come from the schematic slice, and
+the ring is the extracted core. Magic extracts capacitance only, and the
+merged extraction gives each device the schematic's width, length and
+finger count, so the slice's DC and 1 MHz figures (gains, swings, the
+steering voltage, the tail current and the load conductances) are the
+extracted devices' own. The one dynamic figure that the slice gives is the
+clocked common mode of the latch outputs at 2.45 GHz, which sets the input
+common mode of the read-phase gain. In the extracted IP at 2.45 GHz the
+ring's latch outputs held 1.571 V (latch 1) and 1.574 V (latch 2) in the
+mean, against 1.562 V in the slice, from a 20 ns run of the clock bench's
+deck with the latch outputs saved at commit fc9174d (a script that is not
+kept). Attempt 3 moved that common mode by 254 mV and the gain by 2.3%, so
+the 9 to 12 mV difference is worth about 0.1% of gain, which is not
+measurable in the edges. The clock bench and the quiet sweep run on the
+extracted IP. The latch noise current comes from the latch .noise run of
+the schematic, and the transistor trials and the model inject the same.
+
+model_agreement stays in signoff/pending as unmet, with the figure of the
+CI run and these four attempts.
 
 20. Planted fault of the model
 ==============================
