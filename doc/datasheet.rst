@@ -101,29 +101,30 @@ simulates the drawn core from its extraction, with the buffers and the bias
 on their schematics and the routes between blocks as estimated wire loads.
 The model figure compares the real-number model with those transistors.
 Every figure comes from the whole sign-off run of ``.ci/run`` on a fresh
-clone of commit 35e283f, called the CI run below.
+clone of commit becf35a, called the CI run below.
 
 ==========================  ====================  ========================  ====================  ============================
 Parameter                   Limit                 Worst figure              Where                 Source
 ==========================  ====================  ========================  ====================  ============================
-Division ratio, typical     3.99 to 4.01          3.9999                    tt, code 4, 2.45 GHz  extracted core
+Division ratio, typical     3.99 to 4.01          4.0001                    tt, code 4, 2.45 GHz  extracted core
 Output swing, every corner  at least 300 mV       676 mV                    ss_cold, code 6       extracted core
-Wake from pd release        at most 30 ns         10.4 ns                   ss_cold, code 6       extracted core
+Wake from pd release        at most 30 ns         11.4 ns                   ss_hot, code 7        extracted core
 Locking range, code 4       at least 25%          84.2% (1.41 to 3.46 GHz)  tt                    extracted core
-Quadrature error            within 4 deg          -3.09 / +2.30 deg         tt, 30 samples        extracted core
+Quadrature error            within 4 deg          -3.10 / +2.30 deg         tt, 30 samples        extracted core
 Supply pushing, code 4      at most 12% / 100 mV  4.36%                     tt, 1.7 to 1.9 V      extracted core
 Power, 2.45 GHz             at most 10 mW         6.44 mW                   tt                    extracted core
 Power-down current          at most 2 uA          0.0032 uA                 ff_hot                extracted core
 Bias loop phase margin      at least 45 deg       60.7 deg                  ss_hot, vck loop      extracted core
-Model locking edges         within 5%             5.66% (unmet)             tt, code 4            model against extracted core
+Model locking edges         within 5%             5.26% (unmet)             tt, code 4            model against extracted core
 Swing, 200 mV input         at least 300 mV       665 mV                    ss_cold, 200 mV p-p   extracted core (stretch)
 ==========================  ====================  ========================  ====================  ============================
 
 The quadrature error is the mean minus and plus three sigma. The locking
-range was found to 3.0% of its centre. The model's code-4 edges were 1.298
-and 3.647 GHz against the transistors' 1.376 and 3.465 GHz, found by the
-model bench to 1.5% of their centre, so model_agreement is unmet and stands
-in signoff/pending (section 10).
+range was found to 3.0% of its centre. The model's code-4 edges were 1.440
+and 3.293 GHz against the transistors' 1.368 and 3.458 GHz, found by the
+model bench to 1.36% of their centre, so model_agreement is unmet and stands
+in signoff/pending (section 10). The divide-by-4/5 mode and its three rows
+(dual_typical, dual_power and dual_corners) are not built yet.
 
 5. Band codes
 =============
@@ -134,19 +135,19 @@ code whose quiet free-running frequency is nearest 925 MHz and checks it at
 latches, while under the clock the reading latch takes all of it and runs
 slower, so a code that free-runs near 925 MHz locks around 2.45 GHz. The
 table below gives the quiet frequency of every code in MHz, on the extracted
-core, from the model bench runs of ``make model-corners`` at commit 3de3211.
+core, from the model bench runs of ``make model-corners`` at commit 9a263f6.
 
 ====  ====  =======  ======  =======  ======
 Code  tt    ss_cold  ss_hot  ff_cold  ff_hot
 ====  ====  =======  ======  =======  ======
-0     680   610      563     818      745
+0     679   610      563     818      745
 1     752   659      620     921      838
-2     827   711      677     1021     929
-3     900   764      731     1119     1017
-4     971   819      787     1209     1099
-5     1038  870      838     1298     1180
-6     1104  922      889     1382     1257
-7     1167  972      937     1463     1334
+2     827   711      677     1021     928
+3     900   763      732     1118     1016
+4     971   818      787     1209     1098
+5     1039  871      838     1298     1179
+6     1103  922      889     1381     1257
+7     1166  971      937     1462     1333
 ====  ====  =======  ======  =======  ======
 
 The band search of the CI run chose the codes below.
@@ -158,7 +159,7 @@ tt       3     900
 ss_cold  6     922
 ss_hot   7     937
 ff_cold  1     921
-ff_hot   2     929
+ff_hot   2     928
 =======  ====  ======================
 
 5.1. Choosing the code in the SoC
@@ -231,8 +232,9 @@ picked code can lie up to about 5.5% from the target, and at the five
 corners it lies within 2.7%. The picked code divides all three inputs at
 both amplitudes at every corner, so step 5 was never needed, and every
 corner has codes that divide the whole band at 200 mV. The picks are the
-codes of the band search in the CI run, and their worst figures there were
-the same (676 mV and 10.4 ns at ss_cold). The code picked at either
+codes of the band search in the CI run, and in the CI run at 35e283f,
+before the noise injection changed, their worst figures were the same
+(676 mV and 10.4 ns at ss_cold). The code picked at either
 temperature of a process also divides the whole band at the other
 temperature at both amplitudes (codes 6 and 7 at ss, 1 and 2 at ff), so it
 need not be picked again as the die warms or cools between these corners.
@@ -342,41 +344,62 @@ point of the extracted figure.
 =====================
 
 model/todiv_model.sv models the ring as four real-number latches under
-Verilator (``make model``). Each latch relaxes with one time constant toward
-a clock-steered, saturating function of the previous latch's output. Its
-time constant comes from the code's quiet free-running frequency, its gain
-and swing from the latch bench at the whole tail and at half of it, the
-clock's steering from the clock path's gain and the clock pair's steering
-voltage, and the tail's rise after pd from the settling constant of vbn.
-The ring starts from the seeded perturbation of the transistor benches, and
-lock is judged by the same measurement over the same 60 output periods.
-The model bench (benches/model.py) runs those block benches at its corner,
-sweeps every code, and searches the transistors' code-4 edges again. The
-design notes (section 19) give the model's equations and the attempts at
-its agreement.
+Verilator (``make model``). Each latch relaxes toward a clock-steered,
+saturating function of the previous latch's output. Its time constant
+follows the load conductance of its outputs, which falls as the read
+current flows through the PMOS bank, so a reading latch settles more
+slowly than a holding one decays. The time constant's scale comes from the
+code's quiet free-running frequency, its change with the tail from the
+load conductance with the whole tail and with none, its gain and swing from
+the latch bench at the whole tail and at half of it, the clock's steering
+from the clock path's AC gain and the clock pair's steering voltage, and
+the tail's rise after pd from the settling constant of vbn. The ring starts
+from the seeded perturbation of the transistor benches, and lock is judged
+by the same measurement over the same 60 output periods. The model bench
+(benches/model.py) runs those block benches at its corner, sweeps every
+code, and searches the transistors' code-4 edges again. The design notes
+(section 19) give the model's equations and the four attempts at its
+agreement.
 
 The parameters of code 4 at each corner, from the runs of ``make
-model-corners`` at commit 3de3211, are given below.
+model-corners`` at commit 9a263f6, are given below. The load conductance
+ratio is the conductance of one output's loads with the whole tail over
+that with no tail.
 
-=======  ============  ===========  ==========  ============  ===========  ============  =============
-Corner   Quiet code 4  Gain, whole  Gain power  Swing, whole  Swing power  Steering      vbn settling
-         (MHz)         tail         p           tail (mV)     s            voltage (mV)  constant (ns)
-=======  ============  ===========  ==========  ============  ===========  ============  =============
-tt       971           5.09         0.79        1060          1.30         210           1.26
-ss_cold  819           6.72         0.82        1160          1.16         187           1.48
-ss_hot   787           5.62         0.80        1048          0.99         246           1.35
-ff_cold  1209          4.76         0.74        1040          1.51         181           1.26
-ff_hot   1099          4.06         0.77        952           1.31         225           1.17
-=======  ============  ===========  ==========  ============  ===========  ============  =============
+=======  ============  ===========  ==========  ============  ===========  ============  =============  ===========
+Corner   Quiet code 4  Gain, whole  Gain power  Swing, whole  Swing power  Steering      vbn settling   Load
+         (MHz)         tail         p           tail (mV)     s            voltage (mV)  constant (ns)  conductance
+                                                                                                        ratio
+=======  ============  ===========  ==========  ============  ===========  ============  =============  ===========
+tt       971           5.09         0.79        1060          1.30         210           1.26           0.728
+ss_cold  818           6.72         0.82        1161          1.16         187           1.48           0.609
+ss_hot   787           5.62         0.80        1050          0.99         246           1.35           0.682
+ff_cold  1209          4.76         0.74        1040          1.50         181           1.26           0.770
+ff_hot   1098          4.05         0.77        951           1.31         225           1.17           0.811
+=======  ============  ===========  ==========  ============  ===========  ============  =============  ===========
 
-The model's lower code-4 edge is low at every corner where the
-transistors' edges were found: by 5.7% at tt and by 7.4% at ff_cold and
-ff_hot. Its upper edge is 5.3% high at tt, 1.0% high at ff_cold and 2.0%
-low at ff_hot. At ss_cold and ss_hot the transistors did not divide at the
-inner end of the upper bracket, 8% under the model's upper edge, so there
-the model's upper edge is more than 8% high and the search stopped. The model is therefore a guide to the codes' windows
-within about 10%, not a replacement for the lockrange search, and
-model_agreement is open (design notes, section 19).
+The table below compares the model's code-4 edges with the transistors'
+from the same runs. Each transistor edge is the last trial that divided,
+and the resolution is the wider final bracket over the window's centre.
+
+=======  ================  ================  ============  ==========  ==========
+Corner   Model edges       Transistor edges  Lower edge    Upper edge  Resolution
+         (GHz)             (GHz)             error         error
+=======  ================  ================  ============  ==========  ==========
+tt       1.440 / 3.293     1.368 / 3.458     +5.26%        -4.76%      1.36%
+ss_cold  1.036 / 3.091     0.906 / 3.151     +14.27%       -1.90%      0.47%
+ss_hot   1.252 / 3.028     1.084 / 2.956     +15.47%       +2.43%      0.57%
+ff_cold  1.737 / 3.802     1.713 / 4.162     +1.40%        -8.65%      1.60%
+ff_hot   1.970 / 3.371     1.958 / 3.649     +0.63%        -7.61%      1.49%
+=======  ================  ================  ============  ==========  ==========
+
+The model's window is narrower than the transistors' at tt and at the ff
+corners, and at the ss corners its lower edge is 14 to 15% high while its
+upper edge is within 2.5%. model_agreement, the edges within 5% at tt, is
+therefore unmet at 5.26%, and the project's own goal of 5% at every
+corner is missed at four corners. The model is a guide to the codes'
+windows within about 15%, not a replacement for the lockrange search
+(design notes, section 19).
 
 11. Curves
 ==========
@@ -411,7 +434,7 @@ Item                                                   Result
 DRC, the kit's KLayout deck and Magic's full rules     no violation
 LVS                                                    64 devices and 12 ports match, shorted dummies dropped
 Extracted wiring                                       404.6 fF, capacitance only
-Core alone at tt, code 4, 2.45 GHz                     ratio 4.0001, swing 1385 mV p-p differential at the latch outputs
+Core alone at tt, code 4, 2.45 GHz                     ratio 4.0000, swing 1385 mV p-p differential at the latch outputs
 =====================================================  ===============================
 
 .. image:: todiv_core_layout.png

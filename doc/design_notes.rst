@@ -504,6 +504,29 @@ Without the model bench, the remaining CPU time would keep 8 cores busy for
 about 5 minutes, so the spec check's wall time will be set by the model
 bench, which starts as the 45th of the 50 runs, rather than by total CPU.
 
+**Model bench.** The model bench at tt in ``make model-corners`` at commit
+9a263f6 took 1736 s of CPU time and 24 min 15 s of wall time, with the
+four other corners' model benches and a band-code sweep on the same 8
+cores (load average 12 to 45). The latch slice's clocked decks ran at a
+2 ps step before that commit. One of them took 16.7 s at 2 ps and 4.1 s at
+10 ps on ``ngspice -b`` (tt, code 4), and gave the same common mode within
+0.4 mV and the same clocked swing within 0.1%, so the slice now runs at
+10 ps. That cut the latch bench from 202 s to 138 s of CPU time at tt
+(``/usr/bin/time signoff sim signoff/todiv.toml latch --corner tt
+--samples 0`` before and after, on a machine shared with other runs). The
+clock bench of section 19 is not part of the model bench, so it adds
+nothing to the CI.
+
+**CI runs after the cuts.** ``.ci/run`` on a fresh clone of commit becf35a,
+with CI=true, an empty HOME, no standard input and a read-only copy of the
+shared folder beside the clone, exited 0 after 11 min 14 s of wall time on
+8 cores with nothing else running. 206 tests passed. signoff/todiv_core.toml
+ended SIGNOFF PASS. The spec check of signoff/todiv.toml took 535 s and
+ended OPEN with model_agreement and the three rows of the divide-by-4/5
+mode open, and both faults were caught in 25 s. The model bench started
+5 min 39 s after the run began, once the other benches had left room, and
+ran for 5 min 9 s. CI_RUN_2
+
 11. Bench faults
 ================
 
@@ -1134,10 +1157,41 @@ Attempt  Change                                        Model edges    Errors, lo
 4e       node conductance in place of the load's,      1.242 / 3.780  -9.16 / +9.31%   9.31%
          with the sense pair's output conductance,
          r = 1.130, AC clock
+4f       4b with the node conductance at half the      1.232 / 2.810  -9.91 / -18.73%  18.73%
+         tail, where the quiet ring is fitted, as a
+         third point (a parabola in the share)
 =======  ============================================  =============  ===============  =====
 
 The kept model is 4b. It agrees best at tt, and the model bench of the CI
-runs is this model (section 10 gives those runs).
+runs is this model (section 10 gives those runs). Attempt 4f was tried
+last, after the corner table below showed that attempt 3 holds the lower
+edge at ss and 4b the upper one. It fits the quiet ring where its sense
+pairs sit near balance and add their output conductance, and lets the read
+phase see the loads alone. That slowed every phase against the quiet ring
+and moved both edges down, so it was not kept.
+
+The table below gives the worse edge's error of each attempt at every
+corner, on the block figures and against the transistor edges of the same
+``make model-corners`` run at 9a263f6, run with python/todiv/model.py from
+a script that is not kept. The large-signal clock at each corner is the
+clock bench's at that corner at commit fc9174d.
+
+=======  =========  ========  =========  =========  =========
+Attempt  tt         ss_cold   ss_hot     ff_cold    ff_hot
+=======  =========  ========  =========  =========  =========
+3        5.47%      14.79%    11.57%     7.17%      7.31%
+4a       6.20%      15.27%    12.66%     5.61%      5.27%
+4b       5.26%      14.27%    15.47%     8.65%      7.61%
+4c       7.63%      17.50%    20.25%     7.59%      5.57%
+4e       9.31%      14.95%    12.19%     13.94%     14.00%
+=======  =========  ========  =========  =========  =========
+
+At ss_cold and ss_hot attempt 3 places the lower edge within 1.3% and the
+upper edge 11.6 to 14.8% high, while 4b places the upper edge within 2.5%
+and the lower edge 14.3 to 15.5% high. At the ff corners attempt 3 is 7% low at the
+lower edge and within 2% at the upper, and 4b the other way round. No
+attempt meets the project's goal of 5% at every corner, and the worst
+corner of every attempt is ss.
 
 The large-signal clock (4a) is 7.4 to 10.9% weaker than the AC gain over
 the grid, and it raised both edges, the lower by 2.0% and the upper by

@@ -233,18 +233,34 @@ findings and the runs that cover them.
        transistors stopped dividing 8% under the model's upper edge, where
        the transistor search gave up.
      - Serious
-     - MODEL_FIX
+     - A fourth attempt in five recorded steps (design notes, section 19):
+       the clock at the gates from a transient of the extracted IP, and a
+       time constant for the reading and the holding latch from the load
+       conductance in each state. The load conductance is kept, because it
+       agreed best at tt (5.26%). It pulled the window in by about 10% at
+       both edges, past the transistors', so the row stays unmet. The
+       transistor search now moves a bracket that does not hold its edge,
+       and every corner has a transistor figure.
      - model_agreement at tt; ``make model-corners`` at every corner
    * - M2
      - The whole CI took 26 to 32 minutes of wall time and 171 minutes of
        CPU time on 8 cores, so the divide-by-4/5 stage, which adds devices
        to every whole-IP run, had no room.
      - Serious
-     - CI_FIX
+     - Every whole-IP transient injects its latch noise at 50 ps steps, with
+       the density of the 10 ps steps before, which cut the CPU time of
+       those benches by 55 to 64%. The band bench runs its inputs one after
+       another, the latch slice runs at a 10 ps step, and the next-stage
+       loads and noise live in one file. The profile and every candidate
+       are in the design notes, section 10.
      - the clean-clone CI times recorded in the design notes, section 10
    * - M3
      - The datasheet said how the band search of the benches picks a code,
        but not how the SoC does, nor whether one code serves every corner.
      - Minor
-     - CODES_FIX
+     - The codes bench runs every code at every corner at the three band
+       inputs with 400 and 200 mV. Code 2 divides the band at every corner
+       at both amplitudes, and the datasheet gives a procedure that counts
+       the quiet ring against the reference with its accuracy and the cases
+       where it does not hold.
      - ``make codes`` and its table (datasheet, section 5)

@@ -57,41 +57,50 @@ The top level (spice/todiv.spice) has the pins below.
 
 The table below gives every row of the locked specification, from the whole
 `signoff run signoff/todiv.toml` of `.ci/run` on a fresh clone of commit
-35e283f (the CI run), which ended SIGNOFF OPEN with only model_agreement
-open. Every transistor row simulates the drawn core from its extraction
-(`make extract`), with the input buffer, output buffers and bias block on
-their schematics and the routes between blocks as estimated wire loads.
-signoff's own table labels these rows "met on the schematic", because the
-configuration is of kind models, while the cells file of every run names the
-core as extracted. The core alone signs off in signoff/todiv_core.toml (DRC,
-LVS, extraction and its own row at tt), which ended SIGNOFF PASS in the same
-run. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the band
-codes, power by block, input admittance, noise estimate, model and curves.
+becf35a (the CI run), which ended SIGNOFF OPEN with model_agreement and the
+three rows of the divide-by-4/5 mode open. Every transistor row simulates
+the drawn core from its extraction (`make extract`), with the input buffer,
+output buffers and bias block on their schematics and the routes between
+blocks as estimated wire loads. signoff's own table labels these rows "met
+on the schematic", because the configuration is of kind models, while the
+cells file of every run names the core as extracted. The core alone signs
+off in signoff/todiv_core.toml (DRC, LVS, extraction and its own row at
+tt), which ended SIGNOFF PASS in the same run. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives the band codes and how the
+SoC picks one, power by block, input admittance, noise estimate, model and
+curves.
 
 | Row | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
-| divide_typical: division ratio, typical | 3.99 to 4.01 | 3.9999 | tt, code 4, 2.45 GHz | extracted core | CI run at 35e283f |
-| divide_corners: output swing, every corner | at least 300 mV | 676 mV | ss_cold, code 6 | extracted core | CI run at 35e283f |
-| wake: wake from pd release | at most 30 ns | 10.4 ns | ss_cold, code 6 | extracted core | CI run at 35e283f |
-| lock_range: locking range, code 4 | at least 25% | 84.2% (1.41 to 3.46 GHz) | tt | extracted core | CI run at 35e283f |
-| quadrature: quadrature error | within 4 deg | -3.09 / +2.30 deg | tt, 30 samples | extracted core | CI run at 35e283f |
-| supply_pushing: supply pushing, code 4 | at most 12% / 100 mV | 4.36% | tt, 1.7 to 1.9 V | extracted core | CI run at 35e283f |
-| power: power, 2.45 GHz | at most 10 mW | 6.44 mW | tt | extracted core | CI run at 35e283f |
-| powerdown_current: power-down current | at most 2 uA | 0.0032 uA | ff_hot | extracted core | CI run at 35e283f |
-| bias_stability: bias loop phase margin | at least 45 deg | 60.7 deg | ss_hot, vck loop | extracted core | CI run at 35e283f |
-| model_agreement: model locking edges | within 5% | 5.66% (unmet) | tt, code 4 | model against extracted core | CI run at 35e283f |
-| small_input (stretch): swing, 200 mV input | at least 300 mV | 665 mV | ss_cold, 200 mV p-p | extracted core (stretch) | CI run at 35e283f |
-| Model locking windows, every code and corner | none | datasheet, section 5 | five corners | model | make model-corners at 3de3211 |
+| divide_typical: division ratio, typical | 3.99 to 4.01 | 4.0001 | tt, code 4, 2.45 GHz | extracted core | CI run at becf35a |
+| divide_corners: output swing, every corner | at least 300 mV | 676 mV | ss_cold, code 6 | extracted core | CI run at becf35a |
+| wake: wake from pd release | at most 30 ns | 11.4 ns | ss_hot, code 7 | extracted core | CI run at becf35a |
+| lock_range: locking range, code 4 | at least 25% | 84.2% (1.41 to 3.46 GHz) | tt | extracted core | CI run at becf35a |
+| quadrature: quadrature error | within 4 deg | -3.10 / +2.30 deg | tt, 30 samples | extracted core | CI run at becf35a |
+| supply_pushing: supply pushing, code 4 | at most 12% / 100 mV | 4.36% | tt, 1.7 to 1.9 V | extracted core | CI run at becf35a |
+| power: power, 2.45 GHz | at most 10 mW | 6.44 mW | tt | extracted core | CI run at becf35a |
+| powerdown_current: power-down current | at most 2 uA | 0.0032 uA | ff_hot | extracted core | CI run at becf35a |
+| bias_stability: bias loop phase margin | at least 45 deg | 60.7 deg | ss_hot, vck loop | extracted core | CI run at becf35a |
+| model_agreement: model locking edges | within 5% | 5.26% (unmet) | tt, code 4 | model against extracted core | CI run at becf35a |
+| dual_typical, dual_power, dual_corners: divide-by-4/5 mode | datasheet limits | not built | | | |
+| small_input (stretch): swing, 200 mV input | at least 300 mV | 665 mV | ss_cold, 200 mV p-p | extracted core (stretch) | CI run at becf35a |
+| Model locking windows, every code and corner | none | datasheet, section 5.2 | five corners | model | make model-corners at 9a263f6 |
+| Band codes that divide the band, every corner | none | datasheet, section 5.1 | five corners | extracted core | make codes at 2f235cd |
 
 The quadrature error is the mean minus and plus three sigma over 30
 mismatch samples. The band search chose code 3 at tt (900 MHz
 free-running), code 6 at ss_cold (922 MHz), code 7 at ss_hot (937 MHz),
-code 1 at ff_cold (921 MHz) and code 2 at ff_hot (929 MHz). The lockrange
-bench found each edge to 3.0% of the centre frequency, and the model bench
-found the code-4 edges to 1.5% (1.376 and 3.465 GHz, against the model's
-1.298 and 3.647 GHz). The whole CI run took 26 min 46 s on 8 cores; two
-later clean-clone runs with the same figures took 27 min 42 s and 32 min
-24 s (design notes, section 10).
+code 1 at ff_cold (921 MHz) and code 2 at ff_hot (928 MHz). The lockrange
+bench found each edge to 3.0% of the centre frequency. The model bench found
+the transistors' code-4 edges at 1.368 and 3.458 GHz, to 1.36% of the
+centre, against the model's 1.440 and 3.293 GHz, so the model's window is
+narrower than the transistors' at both edges. Against the CI run at
+35e283f, the wake moved from 10.4 ns at ss_cold to 11.4 ns at ss_hot and
+the quadrature error by 0.01 degree, since the latch noise is now injected
+at 50 ps steps of the same density (design notes, section 10). Other seeds
+of the noise spread the ss_cold wake from 10.45 to 10.89 ns, and the ss_hot
+wake was not run with other seeds. The whole CI run took 11 min 14 s on 8 cores, against
+26 to 32 minutes before the cuts of the design notes, section 10. CI_RUN_2
 
 ## 4. Set-up
 
@@ -144,13 +153,13 @@ the harness and the core, inputcap, blockpower and jitter decks place.
 | quadrature | the typical deck with one mismatch sample a run | error_deg |
 | pushing | benches/pushing.sp, quiet ring at vdd - 0.1, vdd, vdd + 0.1 | pushing_pct, free_mhz |
 | powerdown | benches/powerdown.sp, pd high with the input running, 10 ns average | idd_ua |
-| model | benches/model.py, the latch, settle and quiet benches and the clock path's AC gain at the corner, the Verilator model's window on every code, then the transistors' code-4 edges by the lockrange trials from brackets 8% either side of the model's | model_low_ghz, model_high_ghz, f_low_ghz, f_high_ghz, resolution_pct, edge_error_pct |
+| model | benches/model.py, the latch, settle and quiet benches and the clock path's AC gain at the corner, the Verilator model's window on every code, then the transistors' code-4 edges by the lockrange trials from brackets 8% either side of the model's, each moved by its own width where it does not hold its edge | model_low_ghz, model_high_ghz, f_low_ghz, f_high_ghz, resolution_pct, edge_error_pct |
 | stability | benches/stability.py, AC loop gain of the vck, vbin and vbn loops of todiv_bias by Tian's probe at the gate of each output device, pd low, code 4, quiet input | phase_margin_deg |
 | core | benches/core.sp with benches/post.py, the drawn core alone (below) | ratio, swing_mv |
 | quiet | band.py --quiet, no row (`make sweep`, `make coverage`) | free_mhz_code0 to 7 |
 | codes | benches/codes.py, the quiet sweep, then every code at 2.30, 2.45 and 2.60 GHz with 400 and with 200 mV p-p in the band bench's runs from pd release, two runs at a time, with a JSON record of every run, no row (`make codes`) | codes_400mv, codes_200mv, nearest_code, nearest_free_mhz, nearest_offset_pct |
 | noise | benches/noise.sp, latch .noise, no row (`make noise`) | inoise_pa, sigma_ua |
-| latch | benches/latch.py, the latch slice (latch 1 driven, latches 2 to 4, clock pairs and tails as in the core, schematic latches) at DC, clocked at 2.45 GHz and in AC, and the clock path's AC gain, no row | gain_half_codeN, gain_read_codeN, swing_half_codeN, swing_read_codeN, steer_v, tail_ua, cap_share_code4_pct, cap_share_code7_pct, swing_clocked_mv, clock_gain_NNNNmhz and more |
+| latch | benches/latch.py, the latch slice (latch 1 driven, latches 2 to 4, clock pairs and tails as in the core, schematic latches) at DC, clocked at 2.45 GHz and in AC, with each output's load and node conductance with no tail, half the tail and the whole tail, and the clock path's gain in AC and in a transient of the whole IP (the clock bench), no row | gain_half_codeN, gain_read_codeN, swing_half_codeN, swing_read_codeN, steer_v, tail_ua, conductance_hold_codeN_us, load_read_codeN_us, cap_share_code4_pct, swing_clocked_mv, clock_gain_NNNNmhz, clock_wave_NNNNmhz and more |
 | settle | benches/settle.py, the whole IP from pd release, no row | tau_vbn_ns, tau_vck_ns, tau_vbin_ns, t99_vbn_ns and more |
 | gatetuned | benches/gatetuned.py, the pushing bench on the schematic core with the bank and with one gate-tuned PMOS per side (benches/gatetuned_latch.spice), whose gate is searched to the bank's code-4 frequency, no row (`make figures`) | pushing_bank_pct, pushing_gated_pct, vtune_v, free_bank_low_mhz to free_gated_high_mhz (each variant at vdd - 0.1, vdd, vdd + 0.1) |
 | inputcap | benches/inputcap.sp, AC admittance at vinp and vinn at 2.45 GHz, pd low, code 4, no row (`make figures`) | cin_diff_ff, rin_diff_ohm, cin_cmp_ff, cin_cmn_ff |
@@ -201,7 +210,7 @@ latch 1, and the link from latch 2 to latch 3 carries a matched double
 crossing, so that the I and Q nets carry the same wiring.
 
 The table below gives the figures of `signoff run signoff/todiv_core.toml`
-in the CI run at commit 35e283f, which ended SIGNOFF PASS.
+in the CI run at commit becf35a, which ended SIGNOFF PASS.
 
 | Item | Result |
 |---|---|
@@ -209,7 +218,7 @@ in the CI run at commit 35e283f, which ended SIGNOFF PASS.
 | LVS | 64 devices and 12 ports match, shorted dummies dropped |
 | Area | 1917.6 um2 (41.65 um by 46.04 um) |
 | Extracted wiring | 404.6 fF, capacitance only |
-| core_divide, the core alone at tt, code 4, 2.45 GHz | ratio 4.0001, swing 1385 mV p-p differential at the latch outputs |
+| core_divide, the core alone at tt, code 4, 2.45 GHz | ratio 4.0000, swing 1385 mV p-p differential at the latch outputs |
 | Planted layout fault (one sense-pair sub-device on the other input) | caught by LVS |
 
 In the extraction the I nets (ip, in) and the Q nets (qp, qn) carry the same
@@ -221,9 +230,13 @@ generated from the GDS by `make layout-png`.
 ## 7. Open items
 
 signoff/pending lists what is not met yet, and CI prints it on every run.
-model_agreement is unmet: the model's code-4 window is about 5% wider than
-the transistors' at both edges. The three recorded attempts and the
-approximations that remain are in the design notes, section 19.
+model_agreement is unmet at 5.26%. The fourth attempt gave the model a
+time constant for the reading and the holding latch from the load
+conductance in each state, which pulled its code-4 window in by about 10%
+at both edges, past the transistors'. The four recorded attempts are in the
+design notes, section 19. The divide-by-4/5 stage (todiv_dual), its three
+locked rows (dual_typical, dual_power and dual_corners) and its planted
+fault are not built yet and stand in the list as such.
 
 ## 8. Documents
 
