@@ -41,21 +41,19 @@ def table(records, run):
                 lines.append("     - run failed")
             else:
                 lines.append(f"     - {cell(record['model_ghz'].get(str(code)))}")
-    lines.append("   * - 4, transistors")
-    for corner in CORNERS:
-        record = records.get(corner)
-        if record is None or record.get("transistors") is None:
-            lines.append("     - search failed")
-        else:
-            lines.append(f"     - {cell(record['transistors'])}")
-    lines.append("   * - 4, edge error (%)")
-    for corner in CORNERS:
-        record = records.get(corner)
-        if record is None or record.get("edge_error_pct") is None:
-            lines.append("     - none")
-        else:
-            lines.append(f"     - {record['edge_error_pct']:.2f}")
+    lines += search_row(records, "4, transistors", "transistors", cell, "search failed")
+    lines += search_row(records, "4, edge error (%)", "edge_error_pct",
+                        lambda error: f"{error:.2f}", "none")
     return "\n".join(lines) + "\n"
+
+
+def search_row(records, label, key, text, missing):
+    """A table row of the transistor search's result at every corner."""
+    lines = [f"   * - {label}"]
+    for corner in CORNERS:
+        value = (records.get(corner) or {}).get(key)
+        lines.append(f"     - {missing if value is None else text(value)}")
+    return lines
 
 
 def main():

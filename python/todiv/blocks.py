@@ -605,15 +605,32 @@ def settle_figures(folder, vdd):
 # ----------------------------------------------------------------------------
 # Clock-line gain
 # ----------------------------------------------------------------------------
+def _ip_includes():
+    return _netlist_includes(latch=False) + [f".include {ROOT / 'spice' / 'todiv.spice'}",
+                                             f".include {ROOT / 'benches' / 'loads.spice'}"]
+
+
+_IP_PINS = [
+    "* pins, pd low, code 4, 1 kohm drive as in the harness",
+    "Iref vddr iref 50u",
+    "Vpd pdsrc 0 dc 0",
+    "Vb2 b2src 0 dc {vdd}",
+    "Vb1 b1src 0 dc 0",
+    "Vb0 b0src 0 dc 0",
+    "Rpd pdsrc pd    1k",
+    "Rb2 b2src band2 1k",
+    "Rb1 b1src band1 1k",
+    "Rb0 b0src band0 1k",
+]
+
+
 def _clock_gain_deck(folder, freqs):
     deck = folder / "clock_gain.sp"
     data = folder / "clock_gain.txt"
     lower, upper = min(freqs) * 0.9, max(freqs) * 1.1
     lines = [f"* Todiv clock-line gain from the VCO, code 4, AC"]
-    lines += _netlist_includes(latch=False)
+    lines += _ip_includes()
     lines += [
-        f".include {ROOT / 'spice' / 'todiv.spice'}",
-        f".include {ROOT / 'benches' / 'loads.spice'}",
         "",
         "* supplies",
         "Vdd  vdd  0 {vdd}",
@@ -626,16 +643,7 @@ def _clock_gain_deck(folder, freqs):
         "Rvcop vcop_src vinp 50",
         "Rvcon vcon_src vinn 50",
         "",
-        "* pins, pd low, code 4, 1 kohm drive as in the harness",
-        "Iref vddr iref 50u",
-        "Vpd pdsrc 0 dc 0",
-        "Vb2 b2src 0 dc {vdd}",
-        "Vb1 b1src 0 dc 0",
-        "Vb0 b0src 0 dc 0",
-        "Rpd pdsrc pd    1k",
-        "Rb2 b2src band2 1k",
-        "Rb1 b1src band1 1k",
-        "Rb0 b0src band0 1k",
+        *_IP_PINS,
         "Xdut vinp vinn iref pd band2 band1 band0 outip outin outqp outqn vdd 0 todiv",
         "",
         "* next-stage loads of the harness",
@@ -686,10 +694,8 @@ def _clock_wave_deck(folder, frequency):
     tstop = WAVE_START + _wave_periods(frequency) / frequency
     step = min(10e-12, 1 / (50 * frequency))
     lines = [f"* Todiv clock at the clock-pair gates, {frequency / 1e9:.4f} GHz, code 4"]
-    lines += _netlist_includes(latch=False)
+    lines += _ip_includes()
     lines += [
-        f".include {ROOT / 'spice' / 'todiv.spice'}",
-        f".include {ROOT / 'benches' / 'loads.spice'}",
         "",
         "* supplies",
         "Vdd  vdd  0 {vdd}",
@@ -701,16 +707,7 @@ def _clock_wave_deck(folder, frequency):
         "Rvcop vcop_src vinp 50",
         "Rvcon vcon_src vinn 50",
         "",
-        "* pins, pd low, code 4, 1 kohm drive as in the harness",
-        "Iref vddr iref 50u",
-        "Vpd pdsrc 0 dc 0",
-        "Vb2 b2src 0 dc {vdd}",
-        "Vb1 b1src 0 dc 0",
-        "Vb0 b0src 0 dc 0",
-        "Rpd pdsrc pd    1k",
-        "Rb2 b2src band2 1k",
-        "Rb1 b1src band1 1k",
-        "Rb0 b0src band0 1k",
+        *_IP_PINS,
         "",
         "* whole IP, so that the clock pairs, tails and ring load the lines as",
         "* they do in use; the next stage hangs on the output buffers and is left out",
