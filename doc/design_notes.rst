@@ -499,7 +499,8 @@ Total                                                           39.2
 The benches profiled above therefore take about 39 CPU-minutes in place of
 110, a cut of 64%. The model bench also runs its quiet sweep and its
 transistor trials on the harness, so it gets cheaper too, while its latch,
-settle and clock-gain decks do not change. The whole CI was not run here.
+settle and clock-gain decks do not change. The whole CI was not run for
+this table; the runs after the cuts are given below.
 Without the model bench, the remaining CPU time would keep 8 cores busy for
 about 5 minutes, so the spec check's wall time will be set by the model
 bench, which starts as the 45th of the 50 runs, rather than by total CPU.
@@ -525,7 +526,22 @@ ended SIGNOFF PASS. The spec check of signoff/todiv.toml took 535 s and
 ended OPEN with model_agreement and the three rows of the divide-by-4/5
 mode open, and both faults were caught in 25 s. The model bench started
 5 min 39 s after the run began, once the other benches had left room, and
-ran for 5 min 9 s. CI_RUN_2
+ran for 5 min 9 s. Every figure but three read as in the CI run at
+35e283f within its printed digits. divide_typical read 4.0001 against
+3.9999, and the quadrature error -3.10 against -3.09 degrees. The wake
+read 11.4 ns at ss_hot against 10.4 ns at ss_cold. The judge takes the wake
+at a rising edge of the I output, so a ring that settles one output period
+later reads 1.5 to 1.7 ns more. Three noise seeds spread the ss_cold wake
+from 10.45 to 10.89 ns in the runs of (e), and the ss_hot wake was not run
+with other seeds.
+
+The same run of ``.ci/run`` on a fresh clone of commit 00cc73e, which
+changed only documents, the datasheet curves and the sharing of two deck
+helpers in python/todiv/blocks.py and doc/model_table.py, exited 0 after
+11 min 42 s with the same figures, and its spec check took 564 s. Both runs
+are under the 20 minutes aimed at, with the model bench as the longest
+path. The commits after 00cc73e change only documents and the reason text
+of signoff/pending, and were not run through CI again.
 
 11. Bench faults
 ================
@@ -1233,6 +1249,17 @@ the 9 to 12 mV difference is worth about 0.1% of gain, which is not
 measurable in the edges. The clock bench and the quiet sweep run on the
 extracted IP. The latch noise current comes from the latch .noise run of
 the schematic, and the transistor trials and the model inject the same.
+
+``make model-corners`` at commit 9a263f6 ran as five ``signoff sim
+signoff/todiv.toml model --corner CORNER --samples 0``, one a clone, side
+by side, and doc/model_table.py then wrote doc/model_windows.rst from their
+five records, as the target does. Every corner finished. At tt the
+brackets held both edges (14 trials). At the four other corners one
+bracket's outer end was never beaten, so it moved outward once, and the
+search took 26 trials. The runs took 24 to 33 minutes of wall time and
+29 to 52 minutes of CPU time each, five at once with other work on 8 cores.
+The model bench in the CI run at becf35a gave the same figures at tt as the
+tt run here.
 
 model_agreement stays in signoff/pending as unmet, with the figure of the
 CI run and these four attempts.

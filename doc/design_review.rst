@@ -251,8 +251,9 @@ findings and the runs that cover them.
        the density of the 10 ps steps before, which cut the CPU time of
        those benches by 55 to 64%. The band bench runs its inputs one after
        another, the latch slice runs at a 10 ps step, and the next-stage
-       loads and noise live in one file. The profile and every candidate
-       are in the design notes, section 10.
+       loads and noise live in one file. The whole CI then took 11 min 14 s
+       and 11 min 42 s in two clean-clone runs. The profile and every
+       candidate are in the design notes, section 10.
      - the clean-clone CI times recorded in the design notes, section 10
    * - M3
      - The datasheet said how the band search of the benches picks a code,

@@ -100,7 +100,9 @@ the quadrature error by 0.01 degree, since the latch noise is now injected
 at 50 ps steps of the same density (design notes, section 10). Other seeds
 of the noise spread the ss_cold wake from 10.45 to 10.89 ns, and the ss_hot
 wake was not run with other seeds. The whole CI run took 11 min 14 s on 8 cores, against
-26 to 32 minutes before the cuts of the design notes, section 10. CI_RUN_2
+26 to 32 minutes before the cuts of the design notes, section 10, and a
+second clean-clone run, at commit 00cc73e, took 11 min 42 s with the same
+figures.
 
 ## 4. Set-up
 
