@@ -567,6 +567,26 @@ the matched one would. On a patched copy the two views match and the
 typical bench at tt gave a ratio of 127 (``signoff sim`` on commit 8b66845
 with the patch applied).
 
+**Transistor search of the model bench at ss.** In ``make model-corners``
+at commit 3de3211 the transistors did not divide at the inner end of the
+upper bracket at ss_cold and ss_hot, so the search stopped and those
+corners had no transistor figure. The cause was a model whose upper edge
+lay more than 8% above the transistors', while the brackets were fixed at
+8% either side of the model's edges. The search now moves a bracket that
+does not hold its edge by its own width, up to four times
+(lock.moving_search), and every corner finished at commit 9a263f6
+(section 19).
+
+**Conductance decks with one frequency point.** The first read-phase
+conductance runs wrote ``ac lin 2 1e6 2e6``, which gave one row, and the
+AC reader refused the file because it needs two. The runs now sweep three
+points from 1 to 2 MHz and read the first.
+
+**Clock transform refused its own record.** The first clock bench runs
+failed because the record's last time, as ngspice writes it, fell a few
+femtoseconds short of the span's end. The check now allows a thousandth of
+an input period.
+
 
 12. Latch targets
 =================

@@ -487,9 +487,8 @@ def latch_figures(folder, vdd):
         x, y = _difference(folder / f"halfswing{code}.txt", "v(l1p)", "v(l1n)", "v-sweep")
         figures[f"swing_half_code{code}"] = end_swing(x, y)
         node = node_conductance(folder / f"ghalf{code}.txt") * 1e6
-        sense = sum(printed(folder / f"gdshalf{code}.txt", name, 1)[0] for name in ("gsp", "gsn"))
         figures[f"conductance_half_code{code}_us"] = node
-        figures[f"load_half_code{code}_us"] = node - sense / 2 * 1e6
+        figures[f"load_half_code{code}_us"] = node - sense_gds(folder / f"gdshalf{code}.txt") * 1e6
 
     # steering
     id1 = "@m.xka1.msky130_fd_pr__nfet_01v8[id]"
@@ -553,10 +552,15 @@ def latch_figures(folder, vdd):
 
         # the sense pair's own output conductance, which the read phase adds
         # to the node beside its loads
-        sense = sum(printed(folder / f"gds{code}.txt", name, 1)[0] for name in ("gsp", "gsn")) / 2
+        sense = sense_gds(folder / f"gds{code}.txt")
         figures[f"sense_gds_code{code}_us"] = sense * 1e6
         figures[f"load_read_code{code}_us"] = figures[f"conductance_read_code{code}_us"] - sense * 1e6
     return figures
+
+
+def sense_gds(path):
+    """Mean output conductance of latch 1's two sense devices, as printed."""
+    return sum(printed(path, name, 1)[0] for name in ("gsp", "gsn")) / 2
 
 
 def node_conductance(path):

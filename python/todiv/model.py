@@ -1,6 +1,7 @@
 # ============================================================================
 # model.py          Runs of the Verilator ring model
 # ============================================================================
+import functools
 import math
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -69,6 +70,7 @@ def spice_number(text):
         raise MeasureError(f"{text!r} is not a SPICE number") from None
 
 
+@functools.lru_cache(maxsize=None)
 def bench_noise(path=HARNESS):
     """Step and current of the seeded latch noise of the transistor trials."""
     try:
