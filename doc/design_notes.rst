@@ -540,8 +540,10 @@ changed only documents, the datasheet curves and the sharing of two deck
 helpers in python/todiv/blocks.py and doc/model_table.py, exited 0 after
 11 min 42 s with the same figures, and its spec check took 564 s. Both runs
 are under the 20 minutes aimed at, with the model bench as the longest
-path. The commits after 00cc73e change only documents and the reason text
-of signoff/pending, and were not run through CI again.
+path. A third run, on a fresh clone of commit 5047832, which also shared
+the sense-pair conductance read in python/todiv/blocks.py and read the
+harness noise once in python/todiv/model.py, exited 0 after 11 min 12 s
+with the same figures.
 
 11. Bench faults
 ================

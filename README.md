@@ -101,8 +101,8 @@ at 50 ps steps of the same density (design notes, section 10). Other seeds
 of the noise spread the ss_cold wake from 10.45 to 10.89 ns, and the ss_hot
 wake was not run with other seeds. The whole CI run took 11 min 14 s on 8 cores, against
 26 to 32 minutes before the cuts of the design notes, section 10, and a
-second clean-clone run, at commit 00cc73e, took 11 min 42 s with the same
-figures.
+second and third clean-clone run, at commits 00cc73e and 5047832, took
+11 min 42 s and 11 min 12 s with the same figures.
 
 ## 4. Set-up
 
