@@ -13,6 +13,7 @@ Vin   vddin   0 {vdd}
 Vcore vddcore 0 {vdd}
 Vouti vddouti 0 {vdd}
 Voutq vddoutq 0 {vdd}
+Vdual vdddual 0 {vdd}
 Vddl  vddl    0 {vdd}
 Vddr  vddr    0 {vdd}
 
@@ -36,16 +37,17 @@ Rb1 b1src band1 1k
 Rb0 b0src band0 1k
 
 * device under test
-Xdut vinp vinn iref pd band2 band1 band0 outip outin outqp outqn vddbias vddin vddcore vddouti vddoutq 0 todiv_split
+Xdut vinp vinn iref pd band2 band1 band0 0 0 outip outin outqp outqn outdp outdn vddbias vddin vddcore vddouti vddoutq vdddual 0 todiv_split
 
 * next-stage loads and seeded latch noise, as in benches/harness.spice
 Xlbias vddl vddr 0 lvbn lvck lvbin todiv_load_bias
 Xloadi outip outin lvbn lvbin lvck vddl 0 todiv_load
 Xloadq outqp outqn lvbn lvbin lvck vddl 0 todiv_load
+Xloadd outdp outdn lvbn lvbin lvck vddl 0 todiv_load
 Xnoise xdut.ringip xdut.ringin xdut.xcore.l2p xdut.xcore.l2n
 + xdut.ringqp xdut.ringqn xdut.xcore.l4p xdut.xcore.l4n todiv_noise
 
-.save v(vinp) v(vinn) v(outip) v(outin) v(outqp) v(outqn) i(vbias) i(vin) i(vcore) i(vouti) i(voutq)
+.save v(vinp) v(vinn) v(outip) v(outin) v(outqp) v(outqn) i(vbias) i(vin) i(vcore) i(vouti) i(voutq) i(vdual)
 .tran 10p 52.2n
 
 .control
@@ -53,6 +55,6 @@ option num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(vinp) v(vinn) v(outip) v(outin) v(outqp) v(outqn) i(vbias) i(vin) i(vcore) i(vouti) i(voutq)
+wrdata wave.txt v(vinp) v(vinn) v(outip) v(outin) v(outqp) v(outqn) i(vbias) i(vin) i(vcore) i(vouti) i(voutq) i(vdual)
 .endc
 .end

@@ -119,7 +119,7 @@ def write_deck(folder, name, cells, step, vtune):
         lines.append(f"Vb{bit}  b{bit}src 0 {supply if (CODE >> bit) & 1 else 0}")
     # The quiet ring keeps the 10 ps noise steps of benches/pushing.sp.
     lines += [
-        "Xh vdd vddl vddr 0 pdsrc b2src b1src b0src vinp vinn outip outin outqp outqn todiv_harness"
+        "Xh vdd vddl vddr 0 pdsrc b2src b1src b0src 0 0 vinp vinn outip outin outqp outqn outdp outdn todiv_harness"
         " fin=2.45e9 vin_pp=0 inoise=1.0u tnoise=10p",
         ".save " + " ".join(SAVED),
         f".tran 10p {T_STOP:.6g}",

@@ -34,12 +34,13 @@ Rb1 b1src band1 1k
 Rb0 b0src band0 1k
 
 * device under test
-Xdut vinp vinn iref pd band2 band1 band0 outip outin outqp outqn vdd 0 todiv
+Xdut vinp vinn iref pd band2 band1 band0 0 0 outip outin outqp outqn outdp outdn vdd 0 todiv
 
 * next-stage loads, as in benches/harness.spice
 Xlbias vddl vddr 0 lvbn lvck lvbin todiv_load_bias
 Xloadi outip outin lvbn lvbin lvck vddl 0 todiv_load
 Xloadq outqp outqn lvbn lvbin lvck vddl 0 todiv_load
+Xloadd outdp outdn lvbn lvbin lvck vddl 0 todiv_load
 
 * The currents into vinp and vinn come from the drops across the 50 ohm
 * source resistors.

@@ -93,7 +93,7 @@ def pushing(folder):
 # Power of each block on its own supply
 # ----------------------------------------------------------------------------
 BLOCKS = (("bias", "vbias"), ("inbuf", "vin"), ("core", "vcore"),
-          ("outbuf_i", "vouti"), ("outbuf_q", "voutq"))
+          ("outbuf_i", "vouti"), ("outbuf_q", "voutq"), ("dual", "vdual"))
 
 
 def blockpower(folder):

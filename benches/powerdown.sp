@@ -18,7 +18,7 @@ Vb0 b0src 0 {vdd}
 
 * The noise currents make most of the few nA read here, and 50 ps steps read
 * about 7% less than 10 ps steps, so this deck keeps 10 ps.
-Xh vdd vddl vddr 0 pdsrc b2src b1src b0src vinp vinn outip outin outqp outqn todiv_harness fin=2.45e9 inoise=1.0u tnoise=10p
+Xh vdd vddl vddr 0 pdsrc b2src b1src b0src 0 0 vinp vinn outip outin outqp outqn outdp outdn todiv_harness fin=2.45e9 inoise=1.0u tnoise=10p
 
 .save i(vdd) v(xh.xdut.vbn) v(xh.xdut.vck) v(xh.xdut.vbin)
 .tran 10p 20n

@@ -114,7 +114,7 @@ def write_deck(folder, case, cells, run, v_ac, i_ac):
         "Vb2  b2src 0 {vdd}",
         "Vb1  b1src 0 0",
         "Vb0  b0src 0 0",
-        "Xh vdd vddl vddr 0 pdsrc b2src b1src b0src vinp vinn outip outin outqp outqn todiv_harness vin_pp=0",
+        "Xh vdd vddl vddr 0 pdsrc b2src b1src b0src 0 0 vinp vinn outip outin outqp outqn outdp outdn todiv_harness vin_pp=0",
         "",
         ".control",
         "option num_threads=1",

@@ -16,7 +16,7 @@ Vb2 b2src 0 {vdd}
 Vb1 b1src 0 0
 Vb0 b0src 0 0
 
-Xh vdd vddl vddr 0 pdsrc b2src b1src b0src vinp vinn outip outin outqp outqn todiv_harness fin=2.45e9
+Xh vdd vddl vddr 0 pdsrc b2src b1src b0src 0 0 vinp vinn outip outin outqp outqn outdp outdn todiv_harness fin=2.45e9
 
 .save v(vinp) v(vinn) v(outip) v(outin) v(outqp) v(outqn) i(vdd)
 .tran 10p 52.2n

@@ -93,8 +93,8 @@ def test_garbled_wave_fails(tmp_path, monkeypatch):
 # ----------------------------------------------------------------------------
 # Power by block
 # ----------------------------------------------------------------------------
-# Supply currents of bias, input buffer, core and the two output buffers
-BLOCK_MA = {"vbias": 0.4, "vin": 1.6, "vcore": 1.1, "vouti": 0.35, "voutq": 0.3}
+# Supply currents of bias, input buffer, core, the two output buffers and the 4/5 stage
+BLOCK_MA = {"vbias": 0.4, "vin": 1.6, "vcore": 1.1, "vouti": 0.35, "voutq": 0.3, "vdual": 0.05}
 
 
 def write_whole_ip(folder, currents=BLOCK_MA):
@@ -123,7 +123,8 @@ def test_block_power_is_current_times_supply(tmp_path, capsys, monkeypatch):
     assert values["core_mw"] == pytest.approx(1.98, rel=1e-3)
     assert values["outbuf_i_mw"] == pytest.approx(0.63, rel=1e-3)
     assert values["outbuf_q_mw"] == pytest.approx(0.54, rel=1e-3)
-    assert values["total_mw"] == pytest.approx(6.75, rel=1e-3)
+    assert values["dual_mw"] == pytest.approx(0.09, rel=1e-3)
+    assert values["total_mw"] == pytest.approx(6.84, rel=1e-3)
 
 
 def test_block_without_its_supply_current_fails(tmp_path, monkeypatch):

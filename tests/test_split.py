@@ -6,7 +6,7 @@ from pathlib import Path
 from todiv.netlist import subcircuit
 
 ROOT = Path(__file__).resolve().parents[1]
-SUPPLIES = {"vddbias", "vddin", "vddcore", "vddouti", "vddoutq"}
+SUPPLIES = {"vddbias", "vddin", "vddcore", "vddouti", "vddoutq", "vdddual"}
 
 
 def test_split_copy_matches_the_top_level_but_for_supplies():
@@ -14,7 +14,7 @@ def test_split_copy_matches_the_top_level_but_for_supplies():
     split = subcircuit((ROOT / "benches" / "todiv_split.spice").read_text(), "todiv_split", "split")
     assert len(split) == len(top)
 
-    # header: the single vdd pin becomes the five block supplies
+    # header: the single vdd pin becomes the six block supplies
     ports = top[0].split()[2:]
     where = ports.index("vdd")
     assert split[0].split()[2:] == ports[:where] + sorted(SUPPLIES, key=split[0].split().index) + ports[where + 1:]

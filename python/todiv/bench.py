@@ -132,7 +132,7 @@ def write_deck(folder, run, vdd):
     for bit in (2, 1, 0):
         lines.append(f"Vb{bit}  b{bit}src 0 {_pin(run.codes, bit, vdd)}")
     lines += [
-        "Xh vdd vddl vddr 0 pdsrc b2src b1src b0src vinp vinn outip outin outqp outqn todiv_harness"
+        "Xh vdd vddl vddr 0 pdsrc b2src b1src b0src 0 0 vinp vinn outip outin outqp outqn outdp outdn todiv_harness"
         f" fin={run.fin:.9g} vin_pp={run.vin_pp:.6g} tin={run.tin:.6g}",
         ".save " + " ".join(run.saved),
         f".tran {run.tstep:.6g} {run.tstop:.6g}",

@@ -1,0 +1,166 @@
+* ============================================================================
+* todiv_dual.spice          Divide-by-4/5 phase-switching stage
+* ============================================================================
+* Every gate is CML at one logic level: high at vdd, low about 0.5 V below.
+* Stacked select and clock pairs take the same level as the data pairs and
+* work as triode switches, which leaves the tails 0.6 V or more at 1.62 V.
+
+* ----------------------------------------------------------------------------
+* D latch, transparent while trk is above hld, reset to 0
+* ----------------------------------------------------------------------------
+.subckt todiv_dual_latch dp dn trk hld qp qn rst vbt vdd vss units=8 rl=4.5
+XRp  vdd qp vss   sky130_fd_pr__res_high_po_0p35 l={rl}                                           $ 5.4 kohm, 0.5 V swing at the tail current
+XRn  vdd qn vss   sky130_fd_pr__res_high_po_0p35 l={rl}                                           $ as XRp
+XMdp qn  dp  trk_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ full switching on 0.5 V
+XMdn qp  dn  trk_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ as XMdp
+XMhp qn  qp  hld_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ loop gain above 2 in hold
+XMhn qp  qn  hld_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ as XMhp
+XMct trk_s trk tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ triode switch, 60 mV at the tail current
+XMch hld_s hld tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ as XMct
+XMt  tail vbt vss vss sky130_fd_pr__nfet_01v8 w={units} l=0.5 nf={units} ad={units*0.145} as={units*0.145+0.29} pd={units*1.29} ps={units*1.29+2.58}  $ 8 units, about 90 uA
+XMr  qp  rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ reset sink, several tail currents
+.ends todiv_dual_latch
+
+* ----------------------------------------------------------------------------
+* Master latch with a 2:1 select, q follows s ? x1 : x0 while trk is high
+* ----------------------------------------------------------------------------
+.subckt todiv_dual_mlatch x1p x1n x0p x0n sp sn trk hld qp qn rst vbt vdd vss units=8 rl=4.5
+XRp  vdd qp vss   sky130_fd_pr__res_high_po_0p35 l={rl}                                           $ as todiv_dual_latch
+XRn  vdd qn vss   sky130_fd_pr__res_high_po_0p35 l={rl}                                           $ as todiv_dual_latch
+XM1p qn  x1p s1  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ data for s high
+XM1n qp  x1n s1  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ as XM1p
+XM0p qn  x0p s0  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ data for s low
+XM0n qp  x0n s0  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ as XM0p
+XMs1 s1  sp  trk_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ select switch
+XMs0 s0  sn  trk_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ as XMs1
+XMhp qn  qp  hld_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ as todiv_dual_latch
+XMhn qp  qn  hld_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ as XMhp
+XMct trk_s trk tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ clock switch
+XMch hld_s hld tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ as XMct
+XMt  tail vbt vss vss sky130_fd_pr__nfet_01v8 w={units} l=0.5 nf={units} ad={units*0.145} as={units*0.145+0.29} pd={units*1.29} ps={units*1.29+2.58}  $ as todiv_dual_latch
+XMr  qp  rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ as todiv_dual_latch
+.ends todiv_dual_mlatch
+
+* ----------------------------------------------------------------------------
+* D latch whose data is a xor b, transparent while trk is above hld
+* ----------------------------------------------------------------------------
+.subckt todiv_dual_xlatch ap an bp bn trk hld qp qn rst vbt vdd vss units=8 rl=4.5
+XRp  vdd qp vss   sky130_fd_pr__res_high_po_0p35 l={rl}                                           $ as todiv_dual_latch
+XRn  vdd qn vss   sky130_fd_pr__res_high_po_0p35 l={rl}                                           $ as todiv_dual_latch
+XM1p qp  bp  a1  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ a high: q = not b
+XM1n qn  bn  a1  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ as XM1p
+XM0p qn  bp  a0  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ a low: q = b
+XM0n qp  bn  a0  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ as XM0p
+XMap a1  ap  trk_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ select switch
+XMan a0  an  trk_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ as XMap
+XMhp qn  qp  hld_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ as todiv_dual_latch
+XMhn qp  qn  hld_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ as XMhp
+XMct trk_s trk tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ clock switch
+XMch hld_s hld tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ as XMct
+XMt  tail vbt vss vss sky130_fd_pr__nfet_01v8 w={units} l=0.5 nf={units} ad={units*0.145} as={units*0.145+0.29} pd={units*1.29} ps={units*1.29+2.58}  $ as todiv_dual_latch
+XMr  qp  rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ as todiv_dual_latch
+.ends todiv_dual_xlatch
+
+* ----------------------------------------------------------------------------
+* Exclusive OR, q = a xor b
+* ----------------------------------------------------------------------------
+.subckt todiv_dual_xor ap an bp bn qp qn vbt vdd vss units=8 rl=4.5
+XRp  vdd qp vss   sky130_fd_pr__res_high_po_0p35 l={rl}                                           $ as todiv_dual_latch
+XRn  vdd qn vss   sky130_fd_pr__res_high_po_0p35 l={rl}                                           $ as todiv_dual_latch
+XM1p qp  bp  a1  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ a high: q = not b
+XM1n qn  bn  a1  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ as XM1p
+XM0p qn  bp  a0  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ a low: q = b
+XM0n qp  bn  a0  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ as XM0p
+XMap a1  ap  tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ select switch
+XMan a0  an  tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ as XMap
+XMt  tail vbt vss vss sky130_fd_pr__nfet_01v8 w={units} l=0.5 nf={units} ad={units*0.145} as={units*0.145+0.29} pd={units*1.29} ps={units*1.29+2.58}  $ as todiv_dual_latch
+.ends todiv_dual_xor
+
+* ----------------------------------------------------------------------------
+* 4:1 multiplexer, (a, b) = 00, 10, 11, 01 selects in0 to in3
+* ----------------------------------------------------------------------------
+* A current tree, so every state passes exactly one input, and a change of
+* one state bit moves the current from one leaf to the next.
+.subckt todiv_dual_mux4 in0p in0n in1p in1n in2p in2n in3p in3n ap an bp bn qp qn vbt vdd vss units=8 rl=4.5 wd=2
+XRp  vdd qp vss   sky130_fd_pr__res_high_po_0p35 l={rl}                                           $ as todiv_dual_latch
+XRn  vdd qn vss   sky130_fd_pr__res_high_po_0p35 l={rl}                                           $ as todiv_dual_latch
+XM0p qn  in0p l0 vss sky130_fd_pr__nfet_01v8_lvt w={wd} l=0.15 ad={wd*0.29} as={wd*0.29} pd={2*wd+0.58} ps={2*wd+0.58}         $ under 5 fF differential on a phase
+XM0n qp  in0n l0 vss sky130_fd_pr__nfet_01v8_lvt w={wd} l=0.15 ad={wd*0.29} as={wd*0.29} pd={2*wd+0.58} ps={2*wd+0.58}         $ as XM0p
+XM1p qn  in1p l1 vss sky130_fd_pr__nfet_01v8_lvt w={wd} l=0.15 ad={wd*0.29} as={wd*0.29} pd={2*wd+0.58} ps={2*wd+0.58}         $ as XM0p
+XM1n qp  in1n l1 vss sky130_fd_pr__nfet_01v8_lvt w={wd} l=0.15 ad={wd*0.29} as={wd*0.29} pd={2*wd+0.58} ps={2*wd+0.58}         $ as XM0p
+XM2p qn  in2p l2 vss sky130_fd_pr__nfet_01v8_lvt w={wd} l=0.15 ad={wd*0.29} as={wd*0.29} pd={2*wd+0.58} ps={2*wd+0.58}         $ as XM0p
+XM2n qp  in2n l2 vss sky130_fd_pr__nfet_01v8_lvt w={wd} l=0.15 ad={wd*0.29} as={wd*0.29} pd={2*wd+0.58} ps={2*wd+0.58}         $ as XM0p
+XM3p qn  in3p l3 vss sky130_fd_pr__nfet_01v8_lvt w={wd} l=0.15 ad={wd*0.29} as={wd*0.29} pd={2*wd+0.58} ps={2*wd+0.58}         $ as XM0p
+XM3n qp  in3n l3 vss sky130_fd_pr__nfet_01v8_lvt w={wd} l=0.15 ad={wd*0.29} as={wd*0.29} pd={2*wd+0.58} ps={2*wd+0.58}         $ as XM0p
+XMa0 l0  an  b0  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ select switch
+XMa1 l1  ap  b0  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ as XMa0
+XMa2 l2  ap  b1  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ as XMa0
+XMa3 l3  an  b1  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ as XMa0
+XMb0 b0  bn  tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ as XMa0
+XMb1 b1  bp  tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ as XMa0
+XMt  tail vbt vss vss sky130_fd_pr__nfet_01v8 w={units} l=0.5 nf={units} ad={units*0.145} as={units*0.145+0.29} pd={units*1.29} ps={units*1.29+2.58}  $ as todiv_dual_latch
+.ends todiv_dual_mux4
+
+* ----------------------------------------------------------------------------
+* Stage
+* ----------------------------------------------------------------------------
+.subckt todiv_dual ip in qp qn mc den pd vbn outdp outdn vdd vss
+
+* enable
+XMdip  denb den  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ static, low leakage
+XMdin  denb den  vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static
+
+* tail bias, a mirror of vbn while den is high
+* The stage keeps its own diode, so that its tail gates load vbn with one
+* device and den moves no charge on vbn while the ring runs.
+XMbs   pbias vbn  bsw  vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ 8 units, 80 uA, charges the tail gates in 4 ns
+XMbsw  bsw  den  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 20 mV at 80 uA
+XMbpd  pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ copy of XMbpm
+XMbpm  vbd  pbias vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ long L against supply steps
+XMbnd  vbd  vbd  vss  vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ 8 units, vbn's density
+XMboff vbd  denb vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ holds every tail off
+
+* reset, released about 7 ns after den rises or pd falls
+* The timing node is pulled down at once by pd or a low den, so every wake
+* gets the whole delay.
+XRrst  den  rtime vss sky130_fd_pr__res_high_po_0p35 l=40                                       $ 40 kohm
+XCrst  vss  rtime vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ about 0.2 pF, 7 ns with XRrst
+XMrpd  rtime pd   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast discharge in power-down
+XMrde  rtime denb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast discharge with den low
+XMrip  rst rtime vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ threshold near vdd/2
+XMrin  rst rtime vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XMrip
+
+* mc to CML
+XMmip  mcb  mc   vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ static
+XMmin  mcb  mc   vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static
+XRmp   vdd  mcp  vss  sky130_fd_pr__res_high_po_0p35 l=9                                        $ 10 kohm, 0.5 V at the tail current
+XRmn   vdd  mcn  vss  sky130_fd_pr__res_high_po_0p35 l=9                                        $ as XRmp
+XMmp   mcn  mc   mtail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ rail-to-rail gates
+XMmn   mcp  mcb  mtail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as XMmp
+XMmt   mtail vbd vss  vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ 4 units, mc changes once a period
+
+* phase multiplexers, P0 = I, P1 = Q, P2 = -I, P3 = -Q
+Xout ip in qp qn in ip qn qp ap an bp bn omp omn vbd vdd vss todiv_dual_mux4 units=8 rl=9 wd=4
+Xla  qp qn in ip qn qp ip in ap an bp bn lap lan vbd vdd vss todiv_dual_mux4 units=16 rl=3.5 wd=4
+
+* request, mc xor parity, sampled while the output is low
+Xpar ap an bp bn sp sn vbd vdd vss todiv_dual_xor
+Xr   mcp mcn sp sn omn omp rp rn rst vbd vdd vss todiv_dual_xlatch
+Xu   ap an rp rn up un vbd vdd vss todiv_dual_xor
+
+* state, two-bit Gray count clocked by the look-ahead phase
+* An advance is armed while r differs from the parity, and the move itself
+* flips the parity, so the early edge of the next phase finds it cleared.
+Xma  ap an up un sp sn lan lap map man rst vbd vdd vss todiv_dual_mlatch
+Xsa  map man lap lan ap an rst vbd vdd vss todiv_dual_latch units=16 rl=3.5
+Xmb  up un bp bn sp sn lan lap mbp mbn rst vbd vdd vss todiv_dual_mlatch
+Xsb  mbp mbn lap lan bp bn rst vbd vdd vss todiv_dual_latch units=16 rl=3.5
+
+* output buffer
+XMop   outdn omp otail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=20.64 ps=25.8 $ full switching on 0.4 V at ss_cold
+XMon   outdp omn otail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=20.64 ps=25.8 $ as XMop
+XRop   vdd  outdp vss sky130_fd_pr__res_high_po w=2 l=10                                        $ 1.8 kohm, as todiv_outbuf
+XRon   vdd  outdn vss sky130_fd_pr__res_high_po w=2 l=10                                        $ as XRop
+XMot   otail vbd vss  vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18 $ 40 units, 0.3 mA as todiv_outbuf
+
+.ends todiv_dual
