@@ -20,10 +20,9 @@ Vde densrc 0 {vdd}
 
 Xh vdd vddl vddr 0 pdsrc b2src b1src b0src mcsrc densrc vinp vinn outip outin outqp outqn outdp outdn todiv_harness fin=2.45e9
 
-.save v(vinp) v(vinn) v(outip) v(outin) v(outqp) v(outqn) v(outdp) v(outdn) i(vdd)
+.save v(vinp) v(vinn) v(outip) v(outin) v(outqp) v(outqn) v(outdp) v(outdn) v(xh.mc) i(vdd)
 + v(xh.xdut.xdual.ap) v(xh.xdut.xdual.an) v(xh.xdut.xdual.bp) v(xh.xdut.xdual.bn)
 + v(xh.xdut.xdual.sp) v(xh.xdut.xdual.sn) v(xh.xdut.xdual.up) v(xh.xdut.xdual.un)
-+ v(xh.xdut.xdual.lap) v(xh.xdut.xdual.lan) v(xh.xdut.xdual.omp) v(xh.xdut.xdual.omn)
 .tran 10p 52.2n
 
 .control
@@ -31,9 +30,8 @@ option num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(vinp) v(vinn) v(outip) v(outin) v(outqp) v(outqn) v(outdp) v(outdn) i(vdd)
+wrdata wave.txt v(vinp) v(vinn) v(outip) v(outin) v(outqp) v(outqn) v(outdp) v(outdn) v(xh.mc) i(vdd)
 + v(xh.xdut.xdual.ap) v(xh.xdut.xdual.an) v(xh.xdut.xdual.bp) v(xh.xdut.xdual.bn)
 + v(xh.xdut.xdual.sp) v(xh.xdut.xdual.sn) v(xh.xdut.xdual.up) v(xh.xdut.xdual.un)
-+ v(xh.xdut.xdual.lap) v(xh.xdut.xdual.lan) v(xh.xdut.xdual.omp) v(xh.xdut.xdual.omn)
 .endc
 .end

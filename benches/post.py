@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from todiv import MeasureError, jitter, measure, wave  # noqa: E402
+from todiv import MeasureError, dual, jitter, measure, wave  # noqa: E402
 from todiv.bench import CORE_SAVED, SAVED, corner_vdd, environment, figure, guarded, note, read_record  # noqa: E402
 
 T_PD = 0.2e-9
@@ -74,6 +74,43 @@ def quadrature(folder):
     if division is None or not np.isfinite(division.error_deg):
         raise MeasureError("no quadrature error: the outputs do not toggle in quadrature")
     figure("error_deg", division.error_deg)
+
+
+# ----------------------------------------------------------------------------
+# Divide-by-4/5 mode with mc held high
+# ----------------------------------------------------------------------------
+JUDGE_S = 30e-9
+STAGE = "v(xh.xdut.xdual.{}{})"
+
+
+def dual_mode(folder):
+    data = wave.load(folder / "wave.txt")
+    missing = [name for name in ("v(outdp)", "v(outdn)", "v(xh.mc)", "i(vdd)") if name not in data]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} not saved")
+
+    def pair(template, node):
+        return data[template.format(node, "p")] - data[template.format(node, "n")]
+
+    t = data["time"]
+    vin = data["v(vinp)"] - data["v(vinn)"]
+    vdd = corner_vdd()
+    result = dual.judge_modulus(t, vin, pair("v({}{})", "outd"), data["v(xh.mc)"], T_PD + JUDGE_S, vdd / 2)
+    note(f"{len(result.lengths)} periods from {JUDGE_S * 1e9:.0f} ns after pd release, {result.wrong} wrong, "
+         f"swing {result.swing_v * 1e3:.0f} mV")
+    figure("ratio", result.ratio)
+
+    window = t >= t[-1] - 10e-9
+    figure("power_mw", -float(np.mean(data["i(vdd)"][window])) * vdd * 1e3)
+
+    moves = dual.advances(t, pair("v({}{})", "outi"), pair("v({}{})", "outq"),
+                          *(pair(STAGE, node) for node in "absu"), T_PD + JUDGE_S)
+    if not moves:
+        note("mc is held high, yet the state never advanced, so no move or clear is printed")
+        return
+    period = 1 / result.f_in_hz
+    figure("move_t", max(move.move_s for move in moves) / period)
+    figure("clear_t", max(move.clear_s for move in moves) / period)
 
 
 # ----------------------------------------------------------------------------
@@ -142,7 +179,7 @@ def jitter_estimate(folder):
         figure(f"floor_{name}_dbc", jitter.floor_dbc(sigma_t, division.f_out_hz))
 
 
-BENCHES = {"typical": typical, "core": core, "quadrature": quadrature, "pushing": pushing,
+BENCHES = {"typical": typical, "core": core, "quadrature": quadrature, "pushing": pushing, "dual": dual_mode,
            "blockpower": blockpower, "jitter": jitter_estimate}
 
 

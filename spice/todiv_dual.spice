@@ -99,6 +99,15 @@ XMa3 l3  an  b1  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XMb0 b0  bn  tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ as XMa0
 XMb1 b1  bp  tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ as XMa0
 XMt  tail vbt vss vss sky130_fd_pr__nfet_01v8 w={units} l=0.5 nf={units} ad={units*0.145} as={units*0.145+0.29} pd={units*1.29} ps={units*1.29+2.58}  $ as todiv_dual_latch
+
+* leaf bias
+* Each leaf keeps about 1 uA, so that an unselected leaf never floats. A
+* floating leaf drifts for nanoseconds after a move and leaks its phase into
+* the output, which moves the output edge by 25 ps at tt.
+XMk0 l0  vbt vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58        $ 1 uA, equal on every leaf
+XMk1 l1  vbt vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58        $ as XMk0
+XMk2 l2  vbt vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58        $ as XMk0
+XMk3 l3  vbt vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58        $ as XMk0
 .ends todiv_dual_mux4
 
 * ----------------------------------------------------------------------------
@@ -127,8 +136,15 @@ XRrst  den  rtime vss sky130_fd_pr__res_high_po_0p35 l=40                       
 XCrst  vss  rtime vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ about 0.2 pF, 7 ns with XRrst
 XMrpd  rtime pd   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast discharge in power-down
 XMrde  rtime denb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast discharge with den low
-XMrip  rst rtime vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ threshold near vdd/2
-XMrin  rst rtime vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XMrip
+
+* reset line, high from enable until the timing node passes vdd/2
+* den and pd gate it too, because every reset sink draws its load's current.
+XMr1p  rs1   rtime vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR, series stack
+XMr2p  rs2   denb  rs1  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMr1p
+XMr3p  rst   pd    rs2  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMr1p
+XMr1n  rst   rtime vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static
+XMr2n  rst   denb  vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static
+XMr3n  rst   pd    vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static
 
 * mc to CML
 XMmip  mcb  mc   vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ static
@@ -152,15 +168,18 @@ Xu   ap an rp rn up un vbd vdd vss todiv_dual_xor
 * An advance is armed while r differs from the parity, and the move itself
 * flips the parity, so the early edge of the next phase finds it cleared.
 Xma  ap an up un sp sn lan lap map man rst vbd vdd vss todiv_dual_mlatch
-Xsa  map man lap lan ap an rst vbd vdd vss todiv_dual_latch units=16 rl=3.5
+Xsa  map man lap lan ap an rst vbd vdd vss todiv_dual_latch units=16 rl=4.5
 Xmb  up un bp bn sp sn lan lap mbp mbn rst vbd vdd vss todiv_dual_mlatch
-Xsb  mbp mbn lap lan bp bn rst vbd vdd vss todiv_dual_latch units=16 rl=3.5
+Xsb  mbp mbn lap lan bp bn rst vbd vdd vss todiv_dual_latch units=16 rl=4.5
 
 * output buffer
-XMop   outdn omp otail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=20.64 ps=25.8 $ full switching on 0.4 V at ss_cold
-XMon   outdp omn otail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=20.64 ps=25.8 $ as XMop
-XRop   vdd  outdp vss sky130_fd_pr__res_high_po w=2 l=10                                        $ 1.8 kohm, as todiv_outbuf
-XRon   vdd  outdn vss sky130_fd_pr__res_high_po w=2 l=10                                        $ as XRop
-XMot   otail vbd vss  vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18 $ 40 units, 0.3 mA as todiv_outbuf
+* The next stage's input is AC-coupled, so its baseline follows the duty
+* cycle, which changes whenever a period stretches. A quarter of the load
+* resistance of todiv_outbuf cuts the edge shift that this gives by about 8.
+XMop   outdn omp otail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ little Miller charge back to the multiplexer
+XMon   outdp omn otail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ as XMop
+XRop   vdd  outdp vss sky130_fd_pr__res_high_po w=8 l=10                                        $ 0.46 kohm, see above
+XRon   vdd  outdn vss sky130_fd_pr__res_high_po w=8 l=10                                        $ as XRop
+XMot   otail vbd vss  vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=84 ad=12.18 as=12.47 pd=108.36 ps=110.94 $ 84 units, 0.6 mA, 0.27 V a side
 
 .ends todiv_dual

@@ -97,6 +97,8 @@ class Run:
     codes: list = field(default_factory=lambda: [(0.0, 4)])
     tstep: float = 10e-12
     saved: list = field(default_factory=lambda: list(SAVED))
+    den_at: float = None
+    counter: str = None
 
 
 def _pin(times_codes, bit, vdd, edge=50e-12):
@@ -109,6 +111,34 @@ def _pin(times_codes, bit, vdd, edge=50e-12):
             points.append((start, points[-1][1]))
             points.append((start + edge, level))
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def _dual_pins(run, edge=50e-12):
+    """den from den_at on, and mc from a pulse-swallow counter clocked by outd.
+
+    The counter is the next stage of a synthesizer: a comparator on outd
+    clocks a state machine that steps through the counter's states, and a
+    driver sets mc about 300 ps after each rising edge of outd.
+    """
+    lines = []
+    if run.den_at is not None:
+        if run.den_at <= 0:
+            lines.append("Vde  densrc 0 {vdd}")
+        else:
+            lines.append(f"Vde  densrc 0 pwl(0 0 {run.den_at:.6g} 0 {run.den_at + edge:.6g} {{vdd}})")
+    if run.counter:
+        lines += [
+            "Bcmp dcmp 0 V = V(outdp) - V(outdn)",
+            "acmp [dcmp] [dclk] todiv_cmp",
+            ".model todiv_cmp adc_bridge(in_low=-0.05 in_high=0.05 rise_delay=50p fall_delay=50p)",
+            "alow dlow todiv_low",
+            ".model todiv_low d_pulldown(load=1e-15)",
+            "acnt [dlow] dclk dlow [dmc] todiv_cnt",
+            f'.model todiv_cnt d_state(clk_delay=200p reset_delay=200p state_file="{run.counter}" reset_state=0)',
+            "adrv [dmc] [mcsrc] todiv_drv",
+            ".model todiv_drv dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
+        ]
+    return lines
 
 
 def write_deck(folder, run, vdd):
@@ -131,8 +161,10 @@ def write_deck(folder, run, vdd):
     ]
     for bit in (2, 1, 0):
         lines.append(f"Vb{bit}  b{bit}src 0 {_pin(run.codes, bit, vdd)}")
+    lines += _dual_pins(run)
     lines += [
-        "Xh vdd vddl vddr 0 pdsrc b2src b1src b0src 0 0 vinp vinn outip outin outqp outqn outdp outdn todiv_harness"
+        f"Xh vdd vddl vddr 0 pdsrc b2src b1src b0src {'mcsrc' if run.counter else '0'} "
+        f"{'densrc' if run.den_at is not None else '0'} vinp vinn outip outin outqp outqn outdp outdn todiv_harness"
         f" fin={run.fin:.9g} vin_pp={run.vin_pp:.6g} tin={run.tin:.6g}",
         ".save " + " ".join(run.saved),
         f".tran {run.tstep:.6g} {run.tstop:.6g}",
