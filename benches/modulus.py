@@ -17,10 +17,11 @@ from todiv.quiet import quiet_sweep  # noqa: E402
 T_PD     = 0.2e-9
 JUDGE_NS = 30.0
 FRAMES   = 16
-SEED     = 7
+SEED     = 10
 
 STAGE = ["ap", "an", "bp", "bn", "sp", "sn", "up", "un"]
-SAVED_DUAL = SAVED + ["v(outdp)", "v(outdn)", "v(xh.mc)"] + [f"v(xh.xdut.xdual.{node})" for node in STAGE]
+SAVED_DUAL = (SAVED + ["v(outdp)", "v(outdn)", "v(xh.mc)", "v(xh.xdut.xdual.vbd)", "v(xh.xdut.xdual.rst)"]
+              + [f"v(xh.xdut.xdual.{node})" for node in STAGE])
 
 # (name, input in GHz, den rise in ns or 0 for den high from the start, run in ns)
 RUNS = (("low", 2.30, 0.0, 52.2), ("high", 2.60, 0.0, 52.2), ("den", 2.45, 20.0, 72.2))
@@ -56,19 +57,22 @@ def judged(folder, code, vdd, spec, counter):
         return data[f"v(xh.xdut.xdual.{node}p)"] - data[f"v(xh.xdut.xdual.{node}n)"]
 
     t = data["time"]
-    t_from = max(T_PD, den_ns * 1e-9) + JUDGE_NS * 1e-9
+    t_on = max(T_PD, den_ns * 1e-9)
+    t_from = t_on + JUDGE_NS * 1e-9
+    reset = dual.reset_after_tails(t, data["v(xh.xdut.xdual.vbd)"], data["v(xh.xdut.xdual.rst)"], t_on, vdd)
     vin = data["v(vinp)"] - data["v(vinn)"]
     try:
         result = dual.judge_modulus(t, vin, pair("outd"), data["v(xh.mc)"], t_from, vdd / 2)
     except MeasureError as error:
         note(f"code {code} at {ghz:.2f} GHz ({name}): does not divide ({error})")
-        return None, []
+        return None, [], reset
     moves = dual.advances(t, pair("outi"), pair("outq"), stage("a"), stage("b"),
                           stage("s"), stage("u"), t_from)
     shown = " ".join(f"{length:.3f}/{command}" for length, command in zip(result.lengths, result.commands))
     note(f"code {code} at {ghz:.2f} GHz ({name}): {len(result.lengths)} periods, "
-         f"{result.wrong} wrong, swing {result.swing_v * 1e3:.0f} mV, periods {shown}")
-    return result, [(move, 1 / result.f_in_hz) for move in moves]
+         f"{result.wrong} wrong, swing {result.swing_v * 1e3:.0f} mV, reset released "
+         f"{reset * 1e9:.2f} ns after the tails are up, periods {shown}")
+    return result, [(move, 1 / result.f_in_hz) for move in moves], reset
 
 
 # ----------------------------------------------------------------------------
@@ -85,7 +89,7 @@ def search():
     for code in ranked_codes(free)[:2]:
         with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
             outcome = list(pool.map(lambda spec: judged(folder, code, vdd, spec, str(counter)), RUNS))
-        swings = [result.row_swing_v if result else 0.0 for result, _ in outcome]
+        swings = [result.row_swing_v if result else 0.0 for result, _, _ in outcome]
         if best is None or min(swings) > min(best[1]):
             best = (code, swings, outcome)
         if min(swings) > 0:
@@ -96,7 +100,8 @@ def search():
     figure("swing_mv", measure.worst(swings, "min") * 1e3)
     figure("code", code)
     figure("free_mhz", free[code] / 1e6)
-    timing = [item for _, items in outcome for item in items]
+    figure("reset_after_tails_ns", min(reset for _, _, reset in outcome) * 1e9)
+    timing = [item for _, items, _ in outcome for item in items]
     if timing:
         figure("move_t", max(move.move_s / period for move, period in timing))
         figure("clear_t", max(move.clear_s / period for move, period in timing))

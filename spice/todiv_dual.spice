@@ -100,14 +100,6 @@ XMb0 b0  bn  tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XMb1 b1  bp  tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ as XMa0
 XMt  tail vbt vss vss sky130_fd_pr__nfet_01v8 w={units} l=0.5 nf={units} ad={units*0.145} as={units*0.145+0.29} pd={units*1.29} ps={units*1.29+2.58}  $ as todiv_dual_latch
 
-* leaf bias
-* Each leaf keeps about 1 uA, so that an unselected leaf never floats. A
-* floating leaf drifts for nanoseconds after a move and leaks its phase into
-* the output, which moves the output edge by 25 ps at tt.
-XMk0 l0  vbt vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58        $ 1 uA, equal on every leaf
-XMk1 l1  vbt vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58        $ as XMk0
-XMk2 l2  vbt vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58        $ as XMk0
-XMk3 l3  vbt vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58        $ as XMk0
 .ends todiv_dual_mux4
 
 * ----------------------------------------------------------------------------

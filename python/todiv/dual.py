@@ -165,3 +165,23 @@ def advances(t, vi, vq, a, b, s, u, t_from):
         found.append(Advance(time_s=float(t[index]), move_s=float(t[index] - start),
                              clear_s=float(clear - start)))
     return found
+
+
+# ----------------------------------------------------------------------------
+# Reset release against the stage's bias
+# ----------------------------------------------------------------------------
+def reset_after_tails(t, vbd, rst, t_on, vdd, share=0.9, settled_ns=5.0):
+    """Time from the tail bias reaching `share` of its final value after t_on
+    to the reset line falling through vdd/2. The final value is the mean of
+    the last settled_ns of the record."""
+    t, vbd, rst = measure._prepare(t, vbd=vbd, rst=rst)
+    final = float(np.mean(vbd[t >= t[-1] - settled_ns * 1e-9]))
+    if final <= 0:
+        raise MeasureError(f"the tail bias ends at {final:.3f} V, so the tails never came up")
+    up = np.flatnonzero((t >= t_on) & (vbd >= share * final))
+    if up.size == 0:
+        raise MeasureError("the tail bias never reached its final value")
+    released = measure.crossings(t, rst, level=vdd / 2, rising=False, t_from=t_on)
+    if released.size == 0:
+        raise MeasureError(f"the reset line never fell after {t_on * 1e9:.3f} ns")
+    return float(released[0] - t[up[0]])
