@@ -52,6 +52,7 @@ Xnoise xdut.ringip xdut.ringin xdut.xcore.l2p xdut.xcore.l2n
 
 .control
 option num_threads=1
+option klu
 run
 set wr_singlescale
 set wr_vecnames

@@ -74,6 +74,7 @@ Xnoise ip in xcore.l2p xcore.l2n qp qn xcore.l4p xcore.l4n todiv_noise
 
 .control
 option num_threads=1
+option klu
 run
 set wr_singlescale
 set wr_vecnames

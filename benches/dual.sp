@@ -27,6 +27,7 @@ Xh vdd vddl vddr 0 pdsrc b2src b1src b0src mcsrc densrc vinp vinn outip outin ou
 
 .control
 option num_threads=1
+option klu
 run
 set wr_singlescale
 set wr_vecnames

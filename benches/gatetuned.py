@@ -124,7 +124,7 @@ def write_deck(folder, name, cells, step, vtune):
         ".save " + " ".join(SAVED),
         f".tran 10p {T_STOP:.6g}",
         ".control",
-        "option num_threads=1",
+        "option num_threads=1", "option klu",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",

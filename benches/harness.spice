@@ -6,7 +6,7 @@
 .include loads.spice
 
 .subckt todiv_harness vdd vddl vddr vss pdsrc b2src b1src b0src mcsrc densrc vinp vinn outip outin outqp outqn outdp outdn
-+ fin=2.45e9 vin_pp=0.4 tin=0 inoise=0.45u tnoise=50p
++ fin=2.45e9 vin_pp=0.4 tin=0 inoise=0.32u tnoise=100p
 
 * VCO, 100 ohm differential, vin_pp differential peak to peak
 Vvcop vcop_src vss sin(0.9 {vin_pp/4} {fin} {tin} 0 0)

@@ -46,6 +46,7 @@ Xloadd outdp outdn lvbn lvbin lvck vddl 0 todiv_load
 * source resistors.
 .control
 option num_threads=1
+option klu
 let omega = 2 * pi * 2.45e9
 
 * differential

@@ -23,13 +23,12 @@ Clckn  lckn vss 40f
 * Seeded latch noise
 * ----------------------------------------------------------------------------
 * Transient devices are silent, so each latch output pair gets a seeded
-* Gaussian current sized from the latch .noise run (noise bench). 0.45 uA is
-* the smallest corner's figure at 50 ps steps rounded down, so that no corner
+* Gaussian current sized from the latch .noise run (noise bench). 0.32 uA is
+* the smallest corner's figure at 100 ps steps rounded down, so that no corner
 * starts from more noise than its own. ngspice cuts its time step at every
-* step of the noise, and 10 ps steps nearly tripled the time points of every
-* transient.
+* step of the noise, and 50 ps steps cost 18% more time points than 100 ps.
 .subckt todiv_noise l1p l1n l2p l2n l3p l3n l4p l4n
-+ inoise=0.45u tnoise=50p
++ inoise=0.32u tnoise=100p
 Inz1 l1p l1n dc 0 trrandom(2 {tnoise} 0 {inoise} 0)
 Inz2 l2p l2n dc 0 trrandom(2 {tnoise} 0 {inoise} 0)
 Inz3 l3p l3n dc 0 trrandom(2 {tnoise} 0 {inoise} 0)

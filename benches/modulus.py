@@ -19,6 +19,10 @@ JUDGE_NS = 30.0
 FRAMES   = 16
 SEED     = 10
 
+# A whole sign-off runs this bench at five corners beside the band runs, so
+# its three runs go one after another.
+WORKERS  = 1
+
 STAGE = ["ap", "an", "bp", "bn", "sp", "sn", "up", "un"]
 SAVED_DUAL = (SAVED + ["v(outdp)", "v(outdn)", "v(xh.mc)", "v(xh.xdut.xdual.vbd)", "v(xh.xdut.xdual.rst)"]
               + [f"v(xh.xdut.xdual.{node})" for node in STAGE])
@@ -87,7 +91,7 @@ def search():
     free = quiet_sweep(folder, vdd)
     best = None
     for code in ranked_codes(free)[:2]:
-        with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             outcome = list(pool.map(lambda spec: judged(folder, code, vdd, spec, str(counter)), RUNS))
         swings = [result.row_swing_v if result else 0.0 for result, _, _ in outcome]
         if best is None or min(swings) > min(best[1]):

@@ -30,7 +30,7 @@ Iinj outp outn dc 0 ac 0
 option num_threads=1
 noise v(outp,outn) iinj lin 1 1e9 1e9
 let inoise_pa = inoise_spectrum * 1e12
-let sigma_ua = inoise_spectrum * sqrt(1 / (2 * 50e-12)) * 1e6
+let sigma_ua = inoise_spectrum * sqrt(1 / (2 * 100e-12)) * 1e6
 print inoise_pa
 print sigma_ua
 .endc

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from todiv import MeasureError, dual, jitter, measure, wave  # noqa: E402
-from todiv.bench import CORE_SAVED, SAVED, corner_vdd, environment, figure, guarded, note, read_record  # noqa: E402
+from todiv.bench import CORE_SAVED, SAVED, Record, corner_vdd, environment, figure, guarded, note, read_record  # noqa: E402
 
 T_PD = 0.2e-9
 
@@ -95,13 +95,22 @@ def dual_mode(folder):
     t = data["time"]
     vin = data["v(vinp)"] - data["v(vinn)"]
     vdd = corner_vdd()
-    result = dual.judge_modulus(t, vin, pair("v({}{})", "outd"), data["v(xh.mc)"], T_PD + JUDGE_S, vdd / 2)
+    vd = pair("v({}{})", "outd")
+    window = t >= t[-1] - 10e-9
+    power = -float(np.mean(data["i(vdd)"][window])) * vdd * 1e3
+    try:
+        result = dual.judge_modulus(t, vin, vd, data["v(xh.mc)"], T_PD + JUDGE_S, vdd / 2)
+    except MeasureError as error:
+        # An output that stops toggling has no judged period, so the ratio is
+        # printed from every outd edge after pd falls, or as its lower bound.
+        note(f"the divided output cannot be judged: {error}")
+        figure("ratio", static_ratio(Record(t=t, vin=vin, vi=vd, vq=vd)))
+        figure("power_mw", power)
+        return
     note(f"{len(result.lengths)} periods from {JUDGE_S * 1e9:.0f} ns after pd release, {result.wrong} wrong, "
          f"swing {result.swing_v * 1e3:.0f} mV")
     figure("ratio", result.ratio)
-
-    window = t >= t[-1] - 10e-9
-    figure("power_mw", -float(np.mean(data["i(vdd)"][window])) * vdd * 1e3)
+    figure("power_mw", power)
 
     moves = dual.advances(t, pair("v({}{})", "outi"), pair("v({}{})", "outq"),
                           *(pair(STAGE, node) for node in "absu"), T_PD + JUDGE_S)

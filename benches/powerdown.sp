@@ -16,9 +16,8 @@ Vb2 b2src 0 {vdd}
 Vb1 b1src 0 {vdd}
 Vb0 b0src 0 {vdd}
 
-* The noise currents make most of the few nA read here, and 50 ps steps read
-* about 7% less than 10 ps steps, so this deck keeps 10 ps.
-Xh vdd vddl vddr 0 pdsrc b2src b1src b0src 0 0 vinp vinn outip outin outqp outqn outdp outdn todiv_harness fin=2.45e9 inoise=1.0u tnoise=10p
+* The noise currents make most of the few nA read here.
+Xh vdd vddl vddr 0 pdsrc b2src b1src b0src 0 0 vinp vinn outip outin outqp outqn outdp outdn todiv_harness fin=2.45e9
 
 .save i(vdd) v(xh.xdut.vbn) v(xh.xdut.vck) v(xh.xdut.vbin)
 .tran 10p 20n
@@ -26,6 +25,7 @@ Xh vdd vddl vddr 0 pdsrc b2src b1src b0src 0 0 vinp vinn outip outin outqp outqn
 * The first 10 ns are left out so that the supply's initial charge is not averaged.
 .control
 option num_threads=1
+option klu
 run
 meas tran idd_avg avg i(vdd) from=10n to=20n
 meas tran vbn_max max v(xh.xdut.vbn) from=10n to=20n

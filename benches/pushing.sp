@@ -19,15 +19,14 @@ Vb1 b1src 0 0
 Vb0 b0src 0 0
 
 * input quiet: the sources stay connected at their common mode
-* The quiet ring reads about 0.05 points more pushing with the 50 ps noise
-* of the other benches than with 10 ps steps, so this deck keeps 10 ps.
-Xh vdd vddl vddr 0 pdsrc b2src b1src b0src 0 0 vinp vinn outip outin outqp outqn outdp outdn todiv_harness fin=2.45e9 vin_pp=0 inoise=1.0u tnoise=10p
+Xh vdd vddl vddr 0 pdsrc b2src b1src b0src 0 0 vinp vinn outip outin outqp outqn outdp outdn todiv_harness fin=2.45e9 vin_pp=0
 
 .save v(vinp) v(vinn) v(outip) v(outin) v(outqp) v(outqn)
 .tran 10p 40n
 
 .control
 option num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 alterparam step=-0.1

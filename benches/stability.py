@@ -117,7 +117,7 @@ def write_deck(folder, case, cells, run, v_ac, i_ac):
         "Xh vdd vddl vddr 0 pdsrc b2src b1src b0src 0 0 vinp vinn outip outin outqp outqn outdp outdn todiv_harness vin_pp=0",
         "",
         ".control",
-        "option num_threads=1",
+        "option num_threads=1", "option klu",
         f"ac {SWEEP}",
         "set wr_singlescale",
         "set wr_vecnames",

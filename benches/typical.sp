@@ -23,6 +23,7 @@ Xh vdd vddl vddr 0 pdsrc b2src b1src b0src 0 0 vinp vinn outip outin outqp outqn
 
 .control
 option num_threads=1
+option klu
 run
 set wr_singlescale
 set wr_vecnames

@@ -211,7 +211,7 @@ division, is the wake row at every corner.
        every row held (design notes, section 15).
      - ``make crossed`` (benches/crossed.toml), outside CI
 
-3. Review of the model, the CI time and the band code
+4. Review of the model, the CI time and the band code
 =====================================================
 
 The specification stood with one binding row unmet when the model, the CI
@@ -265,3 +265,83 @@ findings and the runs that cover them.
        the quiet ring against the reference with its accuracy and the cases
        where it does not hold.
      - ``make codes`` and its table (datasheet, section 5)
+
+5. Review of the divide-by-4/5 plan
+===================================
+
+The plan of the phase-switching stage was reviewed by reading, with the
+netlists and figures of the divide-by-4 IP at hand, before the stage was
+built. The table gives the five findings, the change made for each and the
+run that covers it now. The figures are those of the runs named in the
+design notes, section 22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - At ss_cold and 2.6 GHz the move (look-ahead multiplexer, state
+       latch, output multiplexer select) took about 310 ps against 0.7 T
+       (270 ps), counted from one stage too late.
+     - Serious
+     - The move is counted from the crossing of the next phase at the
+       stage's inputs. The state latches carry twice the current of the
+       other gates and steer the multiplexers with 0.6 V, and the
+       multiplexers are current trees, so the select acts on one level.
+       The move reads 0.518 T at ss_cold and 2.6 GHz, inside 0.7 T and
+       just over the 0.5 T target.
+     - move_t of the modulus bench at every corner and of the dual bench
+       at tt; dual_corners
+   * - D2
+     - After a move the look-ahead phase rises again one input period
+       later, and a request still standing then advances the state twice,
+       so mc held high divides by six.
+     - Serious
+     - The request is the parity of the state sampled while the output is
+       low, exclusive-ORed with mc, so the move itself flips the parity
+       and clears the request with one gate delay after the state latch.
+       The clear reads 0.705 T at ss_cold and 2.6 GHz against the 0.8 T
+       target. A state latch that leaked through weak clocking divided by
+       six at ss_hot in an early sizing (design notes, section 22).
+     - clear_t of the modulus and dual benches; dual_typical
+   * - D3
+     - With pd high or den low every tail is off, so the state comes up
+       from balance, both multiplexers pass the sum of all four phases and
+       the look-ahead clock never moves.
+     - Serious
+     - The state is two bits in Gray order, and each multiplexer is a
+       current tree in which every value of the state steers the tail to
+       exactly one phase. A reset sink on one output of each state and
+       request latch holds them at state 0 until a delay of about 7 ns
+       after den rises or pd falls, and den and pd gate the reset line so
+       that it draws nothing in power-down. The benches inject seeded noise
+       at the four state latches, and the modulus bench raises den after
+       the ring has locked.
+     - the den run of the modulus bench at every corner, with its figure
+       reset_after_tails_ns; dual_typical
+   * - D4
+     - The stage and a third next-stage load add about half again to
+       every whole-IP run, and the CI had no room for it.
+     - Serious
+     - The typical deck was timed with and without the stage before any
+       new bench was written: 14.75 s and 37.18 s of CPU time at tt, which
+       is 2.5 times, not the 1.4 to 1.6 times of the plan. The CI time is
+       recorded from a clean-clone run in the design notes, section 22.
+     - the recorded clean-clone CI time
+   * - D5
+     - Each I and Q pair drives two phases into both multiplexers, so four
+       input pairs hang on it, and pairs sized for two gave about 40 fF.
+     - Minor
+     - The multiplexer inputs are low-threshold pairs of 4 um at a low
+       current density, which also keeps their sources high enough for the
+       select switches to turn fully off. divide_corners, quadrature and
+       wake are judged with the stage present and den low. The added
+       capacitance is given in the design notes, section 22.
+     - divide_corners, quadrature and wake; the quadrature bench with den
+       high, outside CI
+

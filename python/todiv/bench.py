@@ -169,7 +169,7 @@ def write_deck(folder, run, vdd):
         ".save " + " ".join(run.saved),
         f".tran {run.tstep:.6g} {run.tstop:.6g}",
         ".control",
-        "option num_threads=1",
+        "option num_threads=1", "option klu",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -331,7 +331,7 @@ def _latch_dc_deck(folder, vdd, code):
     control = [
         "",
         ".control",
-        "option num_threads=1",
+        "option num_threads=1", "option klu",
         "set wr_singlescale",
         "set wr_vecnames",
         f"save v(l1p) v(l1n) v(ckp) v(ckn) {id1} {id2}",
@@ -378,7 +378,7 @@ def _latch_read_deck(folder, vdd, input_cm):
     lines += _dc_sources()
     lines += ["", "* differential test current for the node conductance", "Iinj l1p l1n dc 0 ac 1"]
     lines += _slice()
-    control = ["", ".control", "option num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    control = ["", ".control", "option num_threads=1", "option klu", "set wr_singlescale", "set wr_vecnames",
                "save v(l1p) v(l1n)", f"alter vclk dc = {READ_CLOCK}"]
     for code in CODES:
         control.append(f"* code {code}")
@@ -436,7 +436,7 @@ def _latch_clocked_deck(folder, vdd, common, code):
         "XRin innsrc inn 0 sky130_fd_pr__res_high_po w=1 l=5 $ as XRip",
     ]
     lines += _slice()
-    control = ["", ".control", "option num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    control = ["", ".control", "option num_threads=1", "option klu", "set wr_singlescale", "set wr_vecnames",
                "save v(l1p) v(l1n) v(ckp) v(ckn)"]
     control += [f"tran 10p {CLOCK_TSTOP:.6g}",
                 f"wrdata {folder / f'clocked{code}.txt'} v(l1p) v(l1n) v(ckp) v(ckn)",
@@ -657,7 +657,7 @@ def _clock_gain_deck(folder, freqs):
         "Xloadd outdp outdn lvbn lvbin lvck vddl 0 todiv_load",
         "",
         ".control",
-        "option num_threads=1",
+        "option num_threads=1", "option klu",
         "save v(xdut.ckp) v(xdut.ckn) v(vcop_src) v(vcon_src)",
         f"ac dec 200 {lower:.6g} {upper:.6g}",
         "set wr_singlescale",
@@ -723,7 +723,7 @@ def _clock_wave_deck(folder, frequency):
         "+ xdut.ringqp xdut.ringqn xdut.xcore.l4p xdut.xcore.l4n todiv_noise",
         "",
         ".control",
-        "option num_threads=1",
+        "option num_threads=1", "option klu",
         "save v(xdut.ckp) v(xdut.ckn)",
         f"tran {step:.4g} {tstop:.6g}",
         "set wr_singlescale",
