@@ -10,7 +10,7 @@ CONFIG  := signoff/todiv.toml
 CORE    := signoff/todiv_core.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim test pytest signoff sweep coverage crossed noise figures curves lock layout extract layout-png model model-corners codes clean
+.PHONY: sim test pytest signoff sweep coverage crossed noise figures dual-figures curves lock layout extract layout-png model model-corners codes clean
 
 # ----------------------------------------------------------------------------
 # Everyday targets
@@ -148,6 +148,18 @@ noise:
 figures: extract
 	for bench in gatetuned inputcap blockpower jitter; do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+# Divide-by-4/5 mode at tt: the dual bench and the quadrature bench with the
+# stage on over the 30 mismatch samples, the stage's load on the I pair with
+# den high and low, and the counter's delay window at three corners
+dual-figures: extract
+	$(SIGNOFF) sim $(CONFIG) dual --corner tt --samples 30
+	$(SIGNOFF) sim $(CONFIG) quaddual --corner tt --samples 30
+	$(SIGNOFF) sim $(CONFIG) dualcap --corner tt --samples 0 --at den=1
+	$(SIGNOFF) sim $(CONFIG) dualcap --corner tt --samples 0 --at den=0
+	for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) mctiming --corner $$corner --samples 0 || exit 1; \
 	done
 
 # Datasheet curves (doc/curves/*.png), generated from named runs: the

@@ -111,6 +111,8 @@ def dual_mode(folder):
          f"swing {result.swing_v * 1e3:.0f} mV")
     figure("ratio", result.ratio)
     figure("power_mw", power)
+    figure("period_error_ps", max(abs(length - command) for length, command
+                                  in zip(result.lengths, result.commands)) / result.f_in_hz * 1e12)
 
     moves = dual.advances(t, pair("v({}{})", "outi"), pair("v({}{})", "outq"),
                           *(pair(STAGE, node) for node in "absu"), T_PD + JUDGE_S)

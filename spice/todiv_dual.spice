@@ -121,11 +121,12 @@ XMbpm  vbd  pbias vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.3
 XMbnd  vbd  vbd  vss  vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ 8 units, vbn's density
 XMboff vbd  denb vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ holds every tail off
 
-* reset, released about 7 ns after den rises or pd falls
-* The timing node is pulled down at once by pd or a low den, so every wake
-* gets the whole delay.
-XRrst  den  rtime vss sky130_fd_pr__res_high_po_0p35 l=40                                       $ 40 kohm
-XCrst  vss  rtime vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ about 0.2 pF, 7 ns with XRrst
+* reset, released about 15 ns after the tail bias starts
+* A copy of the bias current charges the timing node, so the delay starts
+* with the tails at every corner and after pd or den alike. pd or a low den
+* pulls the node down at once, so every wake gets the whole delay.
+XMrc   rtime pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ 10 uA, an eighth of XMbpd
+XCrst  vss  rtime vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ about 0.2 pF
 XMrpd  rtime pd   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast discharge in power-down
 XMrde  rtime denb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast discharge with den low
 

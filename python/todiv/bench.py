@@ -99,6 +99,7 @@ class Run:
     saved: list = field(default_factory=lambda: list(SAVED))
     den_at: float = None
     counter: str = None
+    counter_delay: float = 200e-12
 
 
 def _pin(times_codes, bit, vdd, edge=50e-12):
@@ -134,7 +135,8 @@ def _dual_pins(run, edge=50e-12):
             "alow dlow todiv_low",
             ".model todiv_low d_pulldown(load=1e-15)",
             "acnt [dlow] dclk dlow [dmc] todiv_cnt",
-            f'.model todiv_cnt d_state(clk_delay=200p reset_delay=200p state_file="{run.counter}" reset_state=0)',
+            f".model todiv_cnt d_state(clk_delay={run.counter_delay:.6g} reset_delay=200p "
+            f'state_file="{run.counter}" reset_state=0)',
             "adrv [dmc] [mcsrc] todiv_drv",
             ".model todiv_drv dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
         ]

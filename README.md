@@ -17,9 +17,19 @@ the load's beta, and every enabled device keeps its full overdrive. Only the
 bank's share of the load follows the supply, which keeps supply pushing near
 4% per 100 mV.
 
-Todiv has no clocked logic. The band code and pd are static CMOS pins that
-drive three inverters in the bias block, so no logic bench, reset test in
-Icarus, OpenROAD flow or logic fault applies.
+A divide-by-4/5 stage behind the two output buffers gives a third output,
+outd, whose every period lasts four or five input periods as the pin mc
+asks, for the pulse-swallow counter of an integer-N synthesizer. It is a
+phase-switching stage in CML: one current-tree multiplexer passes one of the
+four phases I, Q, -I and -Q to the output, a second passes the next phase
+and clocks a two-bit Gray state, and each advance moves both selections by
+one phase while both phases are high, so that period lasts one input period
+more. den turns the stage on, and with den low it draws leakage only.
+
+The band code, pd, den and mc are static or slow CMOS pins. The stage's
+state and request latches are CML at transistor level and run with the
+ring, so no standard-cell logic, logic bench, reset test in Icarus, OpenROAD
+flow or logic fault applies.
 
 ## 1. Block diagram
 
@@ -35,8 +45,13 @@ Icarus, OpenROAD flow or logic fault applies.
                    |  | vck,vbin +----------------------+       +-----------+
  iref ---+   +-----------+   vbn      ^ vbn  ^ bk2..bk0              ^ vbn
  pd -----+-->| todiv_    |------------+------+-----------------------+
- band2:0 +-->| bias      |
-             +-----------+
+ band2:0 +-->| bias      |                                           |
+             +-----------+               outip, outin, outqp, outqn  | vbn
+                                                   |                 v
+ mc -----------------------------------------> +-----------------------+
+ den ----------------------------------------> | todiv_dual            |--> outdp
+                                               | 4:1 muxes, Gray state |--> outdn
+                                               +-----------------------+
 ```
 
 ## 2. Pins
@@ -52,6 +67,9 @@ The top level (spice/todiv.spice) has the pins below.
 | band2, band1, band0 | input | band code, CMOS, static |
 | outip, outin | output | I output, CML, each loaded by the next divider's input |
 | outqp, outqn | output | Q output, lagging I by 90 degrees |
+| mc | input | modulus control, CMOS, sampled at the rising edge of outd: high makes the period that this edge starts last five input periods |
+| den | input | enable of the divide-by-4/5 stage, CMOS, active high |
+| outdp, outdn | output | divided output, CML, each period four or five input periods, loaded like the other outputs |
 
 ## 3. Results
 
