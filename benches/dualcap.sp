@@ -5,8 +5,9 @@ Todiv dualcap: load of the 4/5 stage on the I output at 600 MHz
 .include ../spice/todiv_dual.spice
 
 * The I pair is driven differentially by 0.5 V a side around the outputs'
-* common mode, and Q sits at the same level. den is a deck parameter.
-.param fout=0.6125e9 cm=1.53 den=1
+* common mode at 612.5 MHz, and Q sits at the same level. den is a deck
+* parameter.
+.param cm=1.53 den=1
 
 * supplies
 Vdd  vdd  0 {vdd}
@@ -30,11 +31,11 @@ Cldn outdn 0 100f
 
 .control
 option num_threads=1
-ac lin 1 {fout} {fout}
-let omega = 2 * pi * {fout}
+option klu
+let omega = 2 * pi * 0.6125e9
+ac lin 1 0.6125e9 0.6125e9
 let idiff = (i(vip) - i(vin)) / 2
-let cdiff = -imag(idiff) / omega
-let cdiff_ff = cdiff[0] * 1e15
-echo "cin_diff_ff = $&cdiff_ff"
+let cin_diff_ff = -imag(idiff) / omega * 1e15
+print cin_diff_ff
 .endc
 .end
