@@ -2,9 +2,9 @@
 .. datasheet.rst          Todiv datasheet
 .. ============================================================================
 
-=====================================================
-Todiv, divide-by-4 quadrature prescaler for 2.4 GHz
-=====================================================
+================================================================================
+Todiv, divide-by-4 quadrature prescaler for 2.4 GHz, with a divide-by-4/5 output
+================================================================================
 
 1. Description
 ==============
@@ -12,8 +12,11 @@ Todiv, divide-by-4 quadrature prescaler for 2.4 GHz
 Todiv divides the 2.3 to 2.6 GHz differential output of a VCO by four into
 quadrature CML outputs, I and Q, for the synthesizer of a low-power radio on
 SKY130 (sky130A). It runs from one 1.62 to 1.98 V supply over -40 to 85 C,
-draws 6.4 mW at 2.45 GHz, and divides correctly within 11 ns of power-down
-release, so the synthesizer can be power cycled packet by packet.
+draws 6.4 mW at 2.45 GHz, and divides correctly within {WAKE_NS} ns of power-down
+release, so the synthesizer can be power cycled packet by packet. A
+divide-by-4/5 stage behind the I and Q outputs gives a third output, outd,
+for the pulse-swallow counter of an integer-N synthesizer, and raises the
+power to {DUAL_MW} mW while den enables it (section 6).
 
 The core is a ring of four dynamic CML latches with one inversion. Each latch
 is a differential pair with no cross-coupled pair, so it has one dominant
@@ -28,15 +31,17 @@ An enabled bank device has its gate at ground, a disabled one at the supply,
 so the 3-bit band code changes the load's beta and every enabled device keeps
 its full overdrive. Only the bank's share of the load follows the supply,
 which holds supply pushing to 4.4% per 100 mV, against 8.0% for the same
-ring tuned by one PMOS gate voltage (section 9).
+ring tuned by one PMOS gate voltage (section 10).
 
-Todiv has no clocked logic. The band code and pd are static CMOS pins that
-drive three inverters in the bias block, so no logic bench, reset test in
-Icarus, OpenROAD flow or logic fault applies.
+The band code and pd are static CMOS pins that drive three inverters in the
+bias block. The divide-by-4/5 stage's state and request are CML latches at
+transistor level, clocked by the ring's own phases, so no standard-cell
+logic, logic bench, reset test in Icarus, OpenROAD flow or logic fault
+applies.
 
-The block diagram below shows the four blocks. The core is drawn (section
-12), and the input buffer, the output buffers and the bias block are
-schematics.
+The block diagram below shows the five blocks. The core is drawn (section
+13), and the input buffer, the output buffers, the bias block and the
+divide-by-4/5 stage are schematics.
 
 ::
 
@@ -51,8 +56,13 @@ schematics.
                    |  | vck,vbin +----------------------+       +-----------+
  iref ---+   +-----------+   vbn      ^ vbn  ^ bk2..bk0              ^ vbn
  pd -----+-->| todiv_    |------------+------+-----------------------+
- band2:0 +-->| bias      |
-             +-----------+
+ band2:0 +-->| bias      |                                           |
+             +-----------+               outip, outin, outqp, outqn  | vbn
+                                                   |                 v
+ mc -----------------------------------------> +-----------------------+
+ den ----------------------------------------> | todiv_dual            |--> outdp
+                                               | 4:1 muxes, Gray state |--> outdn
+                                               +-----------------------+
 
 2. Pins
 =======
@@ -70,6 +80,11 @@ pd                input      power-down, active high, CMOS
 band2 to band0    input      band code, CMOS, static
 outip, outin      output     I output, CML, each pair loaded by the next divider's input
 outqp, outqn      output     Q output, lagging I by 90 degrees
+mc                input      modulus control, CMOS, sampled at the rising edge of outd
+                             (section 6.2)
+den               input      enable of the divide-by-4/5 stage, CMOS, active high
+outdp, outdn      output     divided output, CML, each period four or five input
+                             periods as mc asks
 ================  =========  ===========================================================
 
 3. Operating conditions
@@ -87,7 +102,9 @@ Temperature              -40 to 85 C
 Input frequency          2.30 to 2.60 GHz
 Input amplitude          400 mV p-p differential behind 100 ohm (200 mV, stretch)
 Reference                50 uA into iref
-Output load              one todiv_inbuf per output pair, on its own supply
+Output load              one todiv_inbuf per output pair (I, Q and outd), on its own
+                         supply
+mc, den, pd, band code   CMOS levels through 1 kohm with 50 ps edges
 Corners                  tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
                          85 C), ff_cold (1.98 V, -40 C), ff_hot (1.98 V, 85 C)
 =======================  ==========================================================
@@ -97,34 +114,42 @@ Corners                  tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.6
 
 The table below gives every row of the specification with its limit, its
 worst figure and the corner of that figure. Every transistor figure
-simulates the drawn core from its extraction, with the buffers and the bias
-on their schematics and the routes between blocks as estimated wire loads.
-The model figure compares the real-number model with those transistors.
-Every figure comes from the whole sign-off run of ``.ci/run`` on a fresh
-clone of commit becf35a, called the CI run below.
+simulates the drawn core from its extraction, with the buffers, the bias
+and the divide-by-4/5 stage on their schematics and the routes between
+blocks as estimated wire loads. The rows of the divide-by-4 mode are judged
+with the stage present and den low. The model figure compares the
+real-number model with those transistors. Every figure comes from the whole
+sign-off run of ``.ci/run`` on a fresh clone of commit {CI_COMMIT}, called the
+CI run below.
 
 ==========================  ====================  ========================  ====================  ============================
 Parameter                   Limit                 Worst figure              Where                 Source
 ==========================  ====================  ========================  ====================  ============================
-Division ratio, typical     3.99 to 4.01          4.0001                    tt, code 4, 2.45 GHz  extracted core
-Output swing, every corner  at least 300 mV       676 mV                    ss_cold, code 6       extracted core
-Wake from pd release        at most 30 ns         11.4 ns                   ss_hot, code 7        extracted core
-Locking range, code 4       at least 25%          84.2% (1.41 to 3.46 GHz)  tt                    extracted core
-Quadrature error            within 4 deg          -3.10 / +2.30 deg         tt, 30 samples        extracted core
-Supply pushing, code 4      at most 12% / 100 mV  4.36%                     tt, 1.7 to 1.9 V      extracted core
-Power, 2.45 GHz             at most 10 mW         6.44 mW                   tt                    extracted core
-Power-down current          at most 2 uA          0.0032 uA                 ff_hot                extracted core
-Bias loop phase margin      at least 45 deg       60.7 deg                  ss_hot, vck loop      extracted core
-Model locking edges         within 5%             5.26% (unmet)             tt, code 4            model against extracted core
-Swing, 200 mV input         at least 300 mV       665 mV                    ss_cold, 200 mV p-p   extracted core (stretch)
+Division ratio, typical     3.99 to 4.01          {DIVIDE_TYPICAL}                    tt, code 4, 2.45 GHz  extracted core
+Output swing, every corner  at least 300 mV       {DIVIDE_CORNERS} mV                    {DIVIDE_CORNERS_AT}       extracted core
+Wake from pd release        at most 30 ns         {WAKE_NS} ns                   {WAKE_AT}        extracted core
+Locking range, code 4       at least 25%          {LOCK_RANGE}  tt                    extracted core
+Quadrature error            within 4 deg          {QUAD}         tt, 30 samples        extracted core
+Supply pushing, code 4      at most 12% / 100 mV  {PUSHING}%                     tt, 1.7 to 1.9 V      extracted core
+Power, 2.45 GHz             at most 10 mW         {POWER} mW                   tt                    extracted core
+Power-down current          at most 2 uA          {POWERDOWN} uA                 ff_hot                extracted core
+Bias loop phase margin      at least 45 deg       {STABILITY} deg                  ss_hot, vck loop      extracted core
+Model locking edges         within 5%             {MODEL} (error)            tt, code 4            model against extracted core
+4/5 ratio, mc high          4.99 to 5.01          {DUAL_TYPICAL}                    tt, code 4, 2.45 GHz  extracted core
+Power, 4/5 mode, 2.45 GHz   at most 10 mW         {DUAL_MW} mW                   tt                    extracted core
+outd swing, every corner    at least 300 mV       {DUAL_CORNERS} mV                    ss_cold, code 6       extracted core
+Swing, 200 mV input         at least 300 mV       {SMALL} mV                    ss_cold, 200 mV p-p   extracted core (stretch)
 ==========================  ====================  ========================  ====================  ============================
 
 The quadrature error is the mean minus and plus three sigma. The locking
-range was found to 3.0% of its centre. The model's code-4 edges were 1.440
-and 3.293 GHz against the transistors' 1.368 and 3.458 GHz, found by the
-model bench to 1.36% of their centre, so model_agreement is unmet and stands
-in signoff/pending (section 10). The divide-by-4/5 mode and its three rows
-(dual_typical, dual_power and dual_corners) are not built yet.
+range was found to 3.0% of its centre. The model bench found the
+transistors' code-4 edges at {F_LOW} and {F_HIGH} GHz against the model's {M_LOW}
+and {M_HIGH} GHz, so the edges agree within 5% with the stage present. The
+locked limits mark model_agreement out of reach with its records, and
+signoff reads each of those records as a file name, finds no such file and
+reports the row as an error, so it stands in signoff/pending (section 11).
+outd's swing is the smallest over every judged period of the modulus
+bench, which fails a run where any period differs from its command.
 
 5. Band codes
 =============
@@ -255,7 +280,108 @@ temperatures between the corners, were not run with this bench.
 
 .. include:: model_windows.rst
 
-6. Power
+6. Divide-by-4/5 mode
+=====================
+
+6.1. Operation
+--------------
+
+With den high, the stage (todiv_dual) takes the four phases P0 = I,
+P1 = Q, P2 = -I and P3 = -Q from the output pins and passes one of them,
+Pk, to outd. Each phase lags the one before by exactly one input period T,
+because latches 1 and 3 of the ring read on the same clock phase. While
+the selection stays on Pk, outd repeats Pk with a period of 4T. An advance
+moves the selection to Pk+1 on the rising edge of Pk+1, while Pk is still
+high, so outd stays high one input period longer and that period lasts 5T.
+The advance is timed by a second multiplexer that passes Pk+1 and clocks
+the two-bit Gray state, and the advance clears its own request, so one
+request never gives more than one stretched period. A pulse-swallow counter
+behind outd then divides by any N = 4P + S with S no larger than P.
+
+With den low the stage's tails and reset are off, it draws leakage only,
+and the I and Q outputs and every row of the divide-by-4 mode are as in
+section 4. The stage loads each of the I and Q pairs with {CAP_DEN1} fF
+differential with den high and {CAP_DEN0} fF with den low at 612.5 MHz
+(dualcap bench, ``make dual-figures`` at commit {DF_COMMIT}, the stage alone at its
+balanced operating point), plus the route to the stage.
+
+6.2. Timing of mc
+-----------------
+
+mc is sampled at the rising edge of outd. Its level at a rising edge sets
+the length of the period that this edge starts: high gives 5T, low gives
+4T. The next stage changes mc after a rising edge of outd, and that change
+sets the next period. The table below gives the delays from the crossing
+of outd to the change of mc at the pin with which every period divided as
+commanded, at 2.60 GHz (mctiming bench, ``make dual-figures`` at commit
+{DF_COMMIT}), from runs at the delays {DELAYS} ns.
+
+=======  ====  ======================  ==================
+Corner   Code  Delays that divided     Delays that failed
+=======  ====  ======================  ==================
+{MCTABLE}
+=======  ====  ======================  ==================
+
+6.3. Start
+----------
+
+When den rises, or pd falls with den high, a copy of the stage's bias
+current charges a timing node, and the state is held at P0 by a reset
+current on one output of each state and request latch until the node
+crosses its threshold. The reset is therefore released after the tails are
+up at every corner, and the stage starts from a defined state rather than
+from the balance in which both multiplexers would pass the sum of all four
+phases. The modulus bench raises den 20 ns after pd falls, once the ring
+has locked, in one of its three runs.
+
+6.4. Figures at every corner
+----------------------------
+
+The table below gives the modulus bench of the CI run at each corner: the
+band code that it chose as the band bench does, the smallest outd swing
+over every judged period of its three runs (2.30 and 2.60 GHz from pd
+release and 2.45 GHz with den rising at 20 ns, all under a seeded
+pulse-swallow pattern), the move from the crossing of Pk+1 at the stage's
+inputs to the crossing of the state bit at the output multiplexer, the
+request clear from the same crossing to the register's inputs back at
+hold, both in input periods at the worst advance, and the time from the
+tails reaching 90% of their bias to the release of the reset. The move
+must end within 0.7 T and the clear within T less the register's setup,
+with targets of 0.5 T and 0.8 T at ss_cold and 2.60 GHz.
+
+=======  ====  ==========  ========  =========  ==================
+Corner   Code  outd swing  Move (T)  Clear (T)  Reset after tails
+=======  ====  ==========  ========  =========  ==================
+{CORNERTABLE}
+=======  ====  ==========  ========  =========  ==================
+
+With mc held high at tt and 2.45 GHz the dual bench read a ratio of
+{DUAL_TYPICAL}, a move of {DUAL_MOVE} T and a clear of {DUAL_CLEAR} T (CI run). Over the 30
+mismatch samples at tt the worst period of each run differed from 5T by
+{SPREAD} (dual bench, ``make dual-figures`` at commit {DF_COMMIT}), against the
+judge's 0.5% of the period ({TOL_PS} ps) and the plan's budget of 3 ps at three
+sigma for the difference between two phase paths. With the stage on, the
+quadrature error of I and Q over the same samples read {QUAD_DUAL} deg,
+against {QUAD} deg with den low in the CI run.
+
+6.5. Power
+----------
+
+The table below gives the supply power at tt with a 2.45 GHz input on code
+4 in each mode, from the CI run (typical and dual benches). The stage's
+share is the difference, and its output buffer takes 0.6 mA of it, because
+the next stage's AC-coupled input moves its baseline with the duty cycle of
+outd, and a 0.46 kohm load keeps the edge shift from that below 2 ps.
+
+=====================================  ========
+Mode                                   Power
+=====================================  ========
+Divide-by-4 (den low)                  {POWER} mW
+Divide-by-4/5 (den high, mc high)      {DUAL_MW} mW
+Divide-by-4/5 stage                    {STAGE_MW} mW
+=====================================  ========
+
+7. Power
 ========
 
 The table below gives the power of each block at tt with a 2.45 GHz input
@@ -278,7 +404,7 @@ Total              6.438 mW
 With pd high the supply current is 0.0032 uA at ff_hot (CI run), with the
 reference excluded.
 
-7. Input
+8. Input
 ========
 
 The input admittance at 2.45 GHz below comes from an AC run of the whole IP
@@ -295,7 +421,7 @@ Common-mode capacitance, vinp    53.5 fF
 Common-mode capacitance, vinn    53.4 fF
 ===============================  ========
 
-8. Noise
+9. Noise
 ========
 
 ngspice has no periodic noise analysis and its devices are silent in a
@@ -317,8 +443,8 @@ I output          1605 uV     2.33 V/ns    689 fs      -139.4 dBc/Hz
 The I output figure is pessimistic, because the buffer's small-signal gain
 at the balanced point exceeds its gain through an edge.
 
-9. Supply pushing against gate tuning
-=====================================
+10. Supply pushing against gate tuning
+======================================
 
 The gatetuned bench (``make figures`` at commit d558dbb) runs the pushing
 bench on two copies of the schematic core that differ only in the latch
@@ -340,7 +466,7 @@ The schematic core carries none of the extracted wiring, so it runs about
 50% faster than the drawn core. The bank's pushing on it is within 0.1
 point of the extracted figure.
 
-10. Real-number model
+11. Real-number model
 =====================
 
 model/todiv_model.sv models the ring as four real-number latches under
@@ -401,7 +527,7 @@ corner is missed at four corners. The model is a guide to the codes'
 windows within about 15%, not a replacement for the lockrange search
 (design notes, section 19).
 
-11. Curves
+12. Curves
 ==========
 
 The curves below are generated by doc/curves.py (``make curves``) from the
@@ -414,7 +540,7 @@ the schematic or the model.
 .. image:: curves/quadrature.png
 .. image:: curves/pushing.png
 
-12. Layout
+13. Layout
 ==========
 
 The core is drawn by layout/todiv_core.tcl from the kit's device generators
@@ -441,7 +567,7 @@ Core alone at tt, code 4, 2.45 GHz                     ratio 4.0000, swing 1385 
 
 The picture is generated from the GDS by ``make layout-png``.
 
-13. Design review
+14. Design review
 =================
 
 The findings of the architecture review and of the review of the first

@@ -200,7 +200,7 @@ division, is the wake row at every corner.
        section 14).
      - supply_pushing; the gatetuned bench, which gives 4.3% for the bank
        against 8.0% for one gate-tuned PMOS on the same schematic ring
-       (datasheet, section 9)
+       (datasheet, section 10)
    * - X1
      - The locked corners pair ss with high resistors and capacitors and ff
        with low ones, and supply with temperature. A part between them
