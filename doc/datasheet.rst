@@ -129,7 +129,7 @@ Division ratio, typical     3.99 to 4.01          {DIVIDE_TYPICAL}              
 Output swing, every corner  at least 300 mV       {DIVIDE_CORNERS} mV                    {DIVIDE_CORNERS_AT}       extracted core
 Wake from pd release        at most 30 ns         {WAKE_NS} ns                   {WAKE_AT}        extracted core
 Locking range, code 4       at least 25%          {LOCK_RANGE}  tt                    extracted core
-Quadrature error            within 4 deg          {QUAD}         tt, 30 samples        extracted core
+Quadrature error            within 4 deg          {QUAD} deg         tt, 30 samples        extracted core
 Supply pushing, code 4      at most 12% / 100 mV  {PUSHING}%                     tt, 1.7 to 1.9 V      extracted core
 Power, 2.45 GHz             at most 10 mW         {POWER} mW                   tt                    extracted core
 Power-down current          at most 2 uA          {POWERDOWN} uA                 ff_hot                extracted core
@@ -358,9 +358,11 @@ Corner   Code  outd swing  Move (T)  Clear (T)  Reset after tails
 With mc held high at tt and 2.45 GHz the dual bench read a ratio of
 {DUAL_TYPICAL}, a move of {DUAL_MOVE} T and a clear of {DUAL_CLEAR} T (CI run). Over the 30
 mismatch samples at tt the worst period of each run differed from 5T by
-{SPREAD} (dual bench, ``make dual-figures`` at commit {DF_COMMIT}), against the
-judge's 0.5% of the period ({TOL_PS} ps) and the plan's budget of 3 ps at three
-sigma for the difference between two phase paths. With the stage on, the
+{SPREAD} (dual bench, ``make dual-figures`` at commit {DF_COMMIT}). That
+misses the budget of 3 ps at three sigma for the difference between two
+phase paths, and 23 of the 30 runs held a period outside the judge's 0.5%
+of the period ({TOL_PS} ps), so a part's stretched periods can be off by
+up to about 1.3% of 5T. No locked row judges mismatch in this mode. With the stage on, the
 quadrature error of I and Q over the same samples read {QUAD_DUAL} deg,
 against {QUAD} deg with den low in the CI run.
 
@@ -371,7 +373,8 @@ The table below gives the supply power at tt with a 2.45 GHz input on code
 4 in each mode, from the CI run (typical and dual benches). The stage's
 share is the difference, and its output buffer takes 0.6 mA of it, because
 the next stage's AC-coupled input moves its baseline with the duty cycle of
-outd, and a 0.46 kohm load keeps the edge shift from that below 2 ps.
+outd, and a 0.46 kohm load keeps the periods within 0.3% of their commands
+(section 6.4).
 
 =====================================  ========
 Mode                                   Power
@@ -401,8 +404,10 @@ todiv_outbuf, Q    0.664 mW
 Total              6.438 mW
 =================  ========
 
-With pd high the supply current is 0.0032 uA at ff_hot (CI run), with the
-reference excluded.
+The table predates the divide-by-4/5 stage, which draws leakage only with
+den low, and the blockpower bench was not run again. Section 6.5 gives the
+power in each mode from the CI run. With pd high the supply current is
+{POWERDOWN} uA at ff_hot (CI run), with the reference excluded.
 
 8. Input
 ========
@@ -521,9 +526,13 @@ ff_hot   1.970 / 3.371     1.958 / 3.649     +0.63%        -7.61%      1.49%
 
 The model's window is narrower than the transistors' at tt and at the ff
 corners, and at the ss corners its lower edge is 14 to 15% high while its
-upper edge is within 2.5%. model_agreement, the edges within 5% at tt, is
-therefore unmet at 5.26%, and the project's own goal of 5% at every
-corner is missed at four corners. The model is a guide to the codes'
+upper edge is within 2.5%. model_agreement, the edges within 5% at tt, was
+therefore unmet at 5.26% in these runs, and the project's own goal of 5%
+at every corner is missed at four corners. The table predates the
+divide-by-4/5 stage. With the stage present and den low, the CI run found
+the transistors' code-4 edges at {F_LOW} and {F_HIGH} GHz against the same model
+edges, {MODEL} at tt (section 4). The model does not yet hold the stage, and
+``make model-corners`` was not run again. The model is a guide to the codes'
 windows within about 15%, not a replacement for the lockrange search
 (design notes, section 19).
 

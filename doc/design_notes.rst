@@ -1510,7 +1510,7 @@ same stage loaded by 100 fF per side the periods read 4.000 and 5.00 within
 todiv_outbuf's, with a 12 um pair, so that less charge reaches the output
 multiplexer. The worst period then read within 0.26% at ss_hot.
 
-**Failure, the planted fault that the plan names.** The state register
+**Failure, the first planted fault.** The state register
 clocked from the output multiplexer in place of the look-ahead multiplexer
 still divided by five with mc held high (ratio 5.0001 at tt, periods of
 4.98 and 5.02), so dual_typical does not catch it.
@@ -1519,3 +1519,133 @@ still divided by five with mc held high (ratio 5.0001 at tt, periods of
 place of bit a (tests/faults/dual_request_xor_on_bit_b.patch), with which
 mc held high divides by 4.0001, and the first candidate is kept in
 tests/faults/tried/.
+
+**Failure, the reset before the tails.** The first reset was released by an
+RC delay of about 7 ns from den or pd. The modulus bench of the CI-time
+run at commit 1a2b660 printed its release 4.6 to 6.1 ns before the tails
+reached 90% of their bias after pd release, and about 1 ns before in the
+runs where den rises after lock.
+
+**Cause.** After pd falls, vbn settles in about 5 ns, and the stage's
+diode then charges about 1 pF of tail gates from an 80 uA copy, so the
+tails were up 12 to 13 ns after pd release, after the fixed delay.
+
+**Fix.** A PMOS copy of the stage's bias current, an eighth of it, charges
+the 0.2 pF timing node, so the delay starts when the tails start and scales
+with their current. The reset is now released {RESET_MIN} to {RESET_MAX} ns after the
+tails are up (CI run) and about 15 to 21 ns after pd release, and the
+stage divides from its first judged period at 30 ns.
+
+22.1. Whole-IP run time
+-----------------------
+
+Before any bench of the stage was written, the typical deck of
+``signoff sim signoff/todiv.toml typical --corner tt`` was run by
+``ngspice -b`` with and without the stage, its third next-stage load and
+its noise sources, on an idle machine. The table below gives ngspice's own
+count and the CPU time of each run (``/usr/bin/time``).
+
+==========================  ==========  =========  ==========  ===========
+Deck                        Equations   Points     Iterations  CPU (s)
+==========================  ==========  =========  ==========  ===========
+Without the stage           861         8357       24328       14.75
+With the stage and load     1569        8357       24332       37.18
+==========================  ==========  =========  ==========  ===========
+
+The stage nearly doubles the circuit's equations and its BSIM devices,
+while the time points stay the same, so every whole-IP run costs about 2.5
+times as much, against the 1.4 to 1.6 times estimated before.
+
+**Failure, CI time with the stage.** ``.ci/run`` in this tree at commit
+23e07dd, the first with every bench of the stage, exited after 36 min 47 s
+and 265 minutes of CPU time on 8 cores. It also failed its planted stage
+fault, because the faulty stage stopped toggling and the dual bench's post
+script then printed no ratio.
+
+**Cause.** Every whole-IP transient carries the stage, and the load
+average reached 25 while the model bench, the modulus bench at five
+corners and the band runs of small_input overlapped.
+
+**Fix.** Each candidate was tried on the typical deck, three runs each in
+turn on one machine whose speed varied by about 30% over the session, so
+the table gives the least CPU time of each.
+
+=============================================  ========  ================  ====
+Candidate                                      CPU (s)   Time points       Kept
+=============================================  ========  ================  ====
+Today's deck                                   41.7      8357
+KLU in place of Sparse 1.3                     37.9      8357              yes
+KLU, and noise at 100 ps steps of 0.32 uA      27.6      6794              yes
+ngspice's device bypass                        43.4      8357              no
+=============================================  ========  ================  ====
+
+KLU gave the same ratio, quadrature error, swing, wake and power on the
+typical deck to the printed digits. It is set in every transient and AC
+deck, and not in the noise and jitter decks, whose .noise runs it breaks.
+The noise at 100 ps steps of 0.32 uA has the density of 0.45 uA at 50 ps
+(section 8), and 0.32 uA is the smallest corner's figure at 100 ps rounded
+down. The pushing and power-down decks now take the harness's noise in
+place of 10 ps steps of 1.0 uA. The modulus bench runs its three runs one
+after another, and the dual bench prints its ratio from every edge of outd
+where the output cannot be judged, so a stuck stage fails dual_typical. The
+same ``.ci/run`` at commit 1a2b660 then exited after 22 min 7 s and 158
+minutes of CPU time, with every row as before and the three faults caught.
+The clean-clone run below gives the time of the stage as built.
+
+22.2. Figures of the stage
+--------------------------
+
+``.ci/run`` on a fresh clone of commit {CI_COMMIT}, with CI=true, an empty HOME,
+no standard input and a read-only copy of the shared folder beside it,
+exited {CI_EXIT} after {CI_TIME} of wall time and {CI_CPU} minutes of CPU time on 8
+cores. The table below gives the stage's figures at every corner from its
+modulus bench, at 2.60 GHz for the move and the clear.
+
+=======  ====  ==========  ========  =========  ==================
+Corner   Code  outd swing  Move (T)  Clear (T)  Reset after tails
+=======  ====  ==========  ========  =========  ==================
+{CORNERTABLE}
+=======  ====  ==========  ========  =========  ==================
+
+The move meets 0.7 T at every corner and misses its 0.5 T target at ss_cold
+by {MOVE_MISS} T. The clear meets its 0.8 T target at ss_cold, and reads {CLEAR_WORST} T at
+ss_hot, the slowest corner of the stage. outd's swing misses the 450 mV
+target at ss_cold ({DUAL_CORNERS} mV) and meets the 300 mV of dual_corners.
+
+22.3. Runs outside CI
+---------------------
+
+``make dual-figures`` at commit 75868a9 ran the benches below at tt.
+
+The dual bench over the 30 mismatch samples printed the worst difference
+of any judged period from its command in each run. It read 14.9 ps on
+average with a sigma of 6.6 ps and a worst of 26.7 ps, and 23 of the 30
+runs held a period outside the judge's 0.5% (10.2 ps at 2.45 GHz), against
+a budget of 3 ps at three sigma. Every run's ratio over its
+judged periods lay between 4.9922 and 5.0059. The worst difference
+correlates weakly with the run's quadrature error (coefficient 0.15), so
+the phase paths of the stage, not the ring's quadrature, set it. The
+multiplexer pairs are 4 by 0.15 um, and the off select switches still
+conduct slightly, so their mismatch moves the leak that each phase adds to
+the output. The supply power over the same samples ranged from 8.83 to
+10.07 mW (sigma 0.33 mW) against 9.40 mW without mismatch, so about one
+part in 30 would exceed 10 mW in the 4/5 mode. Neither spread is judged by
+a locked row. The period spread stands in signoff/pending.
+
+The quadrature bench with den high (the dual deck, mc held high) over the
+same 30 samples read -3.34 / +2.46 deg, mean minus and plus three sigma,
+against -3.35 / +2.42 deg with den low in the CI run.
+
+The dualcap bench, the stage alone at its balanced operating point with an
+AC drive on the I pair at 612.5 MHz, read 7.0 fF differential with den
+high and 5.7 fF with den low, under the budget of 20 fF.
+
+The mctiming bench ran the modulus bench's counter at 2.60 GHz from pd
+release with its state machine's delay set to 0.05, 0.2, 0.6, 1.0, 1.2, 1.3
+and 1.4 ns, and judged every period from 30 ns. The comparator adds 50 ps
+and the driver's edge about 40 ps to each delay. Every delay up to 1.2 ns
+divided at tt and ss_cold, and up to 1.3 ns at ff_hot. 1.3 ns failed at tt
+and ss_cold and 1.4 ns at every corner, with two wrong periods each. At
+2.60 GHz a 4T period lasts 1.54 ns, so mc must settle about 0.25 ns before
+the rising edge of outd, and a change 0.14 ns after the edge (the shortest
+delay tried) still sets the next period.

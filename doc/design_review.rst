@@ -293,8 +293,8 @@ design notes, section 22.
        stage's inputs. The state latches carry twice the current of the
        other gates and steer the multiplexers with 0.6 V, and the
        multiplexers are current trees, so the select acts on one level.
-       The move reads 0.518 T at ss_cold and 2.6 GHz, inside 0.7 T and
-       just over the 0.5 T target.
+       The move reads {MOVE_SS} T at ss_cold and 2.6 GHz, inside 0.7 T, against
+       the 0.5 T target.
      - move_t of the modulus bench at every corner and of the dual bench
        at tt; dual_corners
    * - D2
@@ -305,7 +305,7 @@ design notes, section 22.
      - The request is the parity of the state sampled while the output is
        low, exclusive-ORed with mc, so the move itself flips the parity
        and clears the request with one gate delay after the state latch.
-       The clear reads 0.705 T at ss_cold and 2.6 GHz against the 0.8 T
+       The clear reads {CLEAR_SS} T at ss_cold and 2.6 GHz against the 0.8 T
        target. A state latch that leaked through weak clocking divided by
        six at ss_hot in an early sizing (design notes, section 22).
      - clear_t of the modulus and dual benches; dual_typical
@@ -317,11 +317,13 @@ design notes, section 22.
      - The state is two bits in Gray order, and each multiplexer is a
        current tree in which every value of the state steers the tail to
        exactly one phase. A reset sink on one output of each state and
-       request latch holds them at state 0 until a delay of about 7 ns
-       after den rises or pd falls, and den and pd gate the reset line so
-       that it draws nothing in power-down. The benches inject seeded noise
-       at the four state latches, and the modulus bench raises den after
-       the ring has locked.
+       request latch holds them at state 0 until a copy of the stage's
+       bias current has charged a timing node, so the reset is released
+       {RESET_MIN} to {RESET_MAX} ns after the tails reach 90% of their bias at the five
+       corners. den and pd gate the reset line, so that it draws nothing
+       in power-down. The benches inject seeded noise at the four state
+       latches, and the modulus bench raises den after the ring has
+       locked.
      - the den run of the modulus bench at every corner, with its figure
        reset_after_tails_ns; dual_typical
    * - D4
@@ -330,8 +332,11 @@ design notes, section 22.
      - Serious
      - The typical deck was timed with and without the stage before any
        new bench was written: 14.75 s and 37.18 s of CPU time at tt, which
-       is 2.5 times, not the 1.4 to 1.6 times of the plan. The CI time is
-       recorded from a clean-clone run in the design notes, section 22.
+       is 2.5 times, not the 1.4 to 1.6 times estimated, and the whole CI
+       then took 36 min 47 s. KLU for every transient, the latch noise at
+       100 ps steps of the same density, the pushing and power-down decks
+       on that noise, and the modulus runs one after another brought it to
+       {CI_TIME} in a clean-clone run (design notes, section 22).
      - the recorded clean-clone CI time
    * - D5
      - Each I and Q pair drives two phases into both multiplexers, so four
@@ -339,9 +344,12 @@ design notes, section 22.
      - Minor
      - The multiplexer inputs are low-threshold pairs of 4 um at a low
        current density, which also keeps their sources high enough for the
-       select switches to turn fully off. divide_corners, quadrature and
-       wake are judged with the stage present and den low. The added
-       capacitance is given in the design notes, section 22.
+       select switches to turn fully off. The stage loads each I and Q pair
+       with 7.0 fF differential with den high and 5.7 fF with den low.
+       divide_corners, quadrature and wake are met with the stage present
+       and den low, and the quadrature error with den high read -3.34 /
+       +2.46 deg over the 30 samples. The spread of the stretched period
+       over mismatch misses the 3 ps budget (design notes, section 22).
      - divide_corners, quadrature and wake; the quadrature bench with den
-       high, outside CI
+       high and the dual bench over mismatch, outside CI
 

@@ -1,15 +1,15 @@
 * ============================================================================
 * todiv_dual.spice          Divide-by-4/5 phase-switching stage
 * ============================================================================
-* Every gate is CML at one logic level: high at vdd, low about 0.5 V below.
+* Every gate is CML at one logic level: high at vdd, low 0.4 to 0.7 V below.
 * Stacked select and clock pairs take the same level as the data pairs and
-* work as triode switches, which leaves the tails 0.6 V or more at 1.62 V.
+* work as triode switches, which leaves the tails 0.4 V or more at 1.62 V.
 
 * ----------------------------------------------------------------------------
 * D latch, transparent while trk is above hld, reset to 0
 * ----------------------------------------------------------------------------
 .subckt todiv_dual_latch dp dn trk hld qp qn rst vbt vdd vss units=8 rl=4.5
-XRp  vdd qp vss   sky130_fd_pr__res_high_po_0p35 l={rl}                                           $ 5.4 kohm, 0.5 V swing at the tail current
+XRp  vdd qp vss   sky130_fd_pr__res_high_po_0p35 l={rl}                                           $ 5.4 kohm at l=4.5, 0.4 V on 8 units
 XRn  vdd qn vss   sky130_fd_pr__res_high_po_0p35 l={rl}                                           $ as XRp
 XMdp qn  dp  trk_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ full switching on 0.5 V
 XMdn qp  dn  trk_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ as XMdp
@@ -17,7 +17,7 @@ XMhp qn  qp  hld_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XMhn qp  qn  hld_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ as XMhp
 XMct trk_s trk tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ triode switch, 60 mV at the tail current
 XMch hld_s hld tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ as XMct
-XMt  tail vbt vss vss sky130_fd_pr__nfet_01v8 w={units} l=0.5 nf={units} ad={units*0.145} as={units*0.145+0.29} pd={units*1.29} ps={units*1.29+2.58}  $ 8 units, about 90 uA
+XMt  tail vbt vss vss sky130_fd_pr__nfet_01v8 w={units} l=0.5 nf={units} ad={units*0.145} as={units*0.145+0.29} pd={units*1.29} ps={units*1.29+2.58}  $ 1 um units of about 7.5 uA, long against DIBL
 XMr  qp  rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ reset sink, several tail currents
 .ends todiv_dual_latch
 
@@ -84,7 +84,7 @@ XMt  tail vbt vss vss sky130_fd_pr__nfet_01v8 w={units} l=0.5 nf={units} ad={uni
 .subckt todiv_dual_mux4 in0p in0n in1p in1n in2p in2n in3p in3n ap an bp bn qp qn vbt vdd vss units=8 rl=4.5 wd=2
 XRp  vdd qp vss   sky130_fd_pr__res_high_po_0p35 l={rl}                                           $ as todiv_dual_latch
 XRn  vdd qn vss   sky130_fd_pr__res_high_po_0p35 l={rl}                                           $ as todiv_dual_latch
-XM0p qn  in0p l0 vss sky130_fd_pr__nfet_01v8_lvt w={wd} l=0.15 ad={wd*0.29} as={wd*0.29} pd={2*wd+0.58} ps={2*wd+0.58}         $ under 5 fF differential on a phase
+XM0p qn  in0p l0 vss sky130_fd_pr__nfet_01v8_lvt w={wd} l=0.15 ad={wd*0.29} as={wd*0.29} pd={2*wd+0.58} ps={2*wd+0.58}         $ low threshold and density lift the tree's nodes
 XM0n qp  in0n l0 vss sky130_fd_pr__nfet_01v8_lvt w={wd} l=0.15 ad={wd*0.29} as={wd*0.29} pd={2*wd+0.58} ps={2*wd+0.58}         $ as XM0p
 XM1p qn  in1p l1 vss sky130_fd_pr__nfet_01v8_lvt w={wd} l=0.15 ad={wd*0.29} as={wd*0.29} pd={2*wd+0.58} ps={2*wd+0.58}         $ as XM0p
 XM1n qp  in1n l1 vss sky130_fd_pr__nfet_01v8_lvt w={wd} l=0.15 ad={wd*0.29} as={wd*0.29} pd={2*wd+0.58} ps={2*wd+0.58}         $ as XM0p
@@ -99,7 +99,6 @@ XMa3 l3  an  b1  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XMb0 b0  bn  tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ as XMa0
 XMb1 b1  bp  tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ as XMa0
 XMt  tail vbt vss vss sky130_fd_pr__nfet_01v8 w={units} l=0.5 nf={units} ad={units*0.145} as={units*0.145+0.29} pd={units*1.29} ps={units*1.29+2.58}  $ as todiv_dual_latch
-
 .ends todiv_dual_mux4
 
 * ----------------------------------------------------------------------------
@@ -114,7 +113,7 @@ XMdin  denb den  vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 * tail bias, a mirror of vbn while den is high
 * The stage keeps its own diode, so that its tail gates load vbn with one
 * device and den moves no charge on vbn while the ring runs.
-XMbs   pbias vbn  bsw  vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ 8 units, 80 uA, charges the tail gates in 4 ns
+XMbs   pbias vbn  bsw  vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ 8 units, 80 uA into the stage's diode
 XMbsw  bsw  den  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 20 mV at 80 uA
 XMbpd  pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ copy of XMbpm
 XMbpm  vbd  pbias vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ long L against supply steps
@@ -142,7 +141,7 @@ XMr3n  rst   pd    vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.1
 * mc to CML
 XMmip  mcb  mc   vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ static
 XMmin  mcb  mc   vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static
-XRmp   vdd  mcp  vss  sky130_fd_pr__res_high_po_0p35 l=9                                        $ 10 kohm, 0.5 V at the tail current
+XRmp   vdd  mcp  vss  sky130_fd_pr__res_high_po_0p35 l=9                                        $ 10 kohm on 4 units
 XRmn   vdd  mcn  vss  sky130_fd_pr__res_high_po_0p35 l=9                                        $ as XRmp
 XMmp   mcn  mc   mtail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ rail-to-rail gates
 XMmn   mcp  mcb  mtail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as XMmp
@@ -168,7 +167,8 @@ Xsb  mbp mbn lap lan bp bn rst vbd vdd vss todiv_dual_latch units=16 rl=4.5
 * output buffer
 * The next stage's input is AC-coupled, so its baseline follows the duty
 * cycle, which changes whenever a period stretches. A quarter of the load
-* resistance of todiv_outbuf cuts the edge shift that this gives by about 8.
+* resistance of todiv_outbuf keeps the edge shift that this gives under 0.3%
+* of a period.
 XMop   outdn omp otail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ little Miller charge back to the multiplexer
 XMon   outdp omn otail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ as XMop
 XRop   vdd  outdp vss sky130_fd_pr__res_high_po w=8 l=10                                        $ 0.46 kohm, see above

@@ -75,52 +75,54 @@ The top level (spice/todiv.spice) has the pins below.
 
 The table below gives every row of the locked specification, from the whole
 `signoff run signoff/todiv.toml` of `.ci/run` on a fresh clone of commit
-becf35a (the CI run), which ended SIGNOFF OPEN with model_agreement and the
-three rows of the divide-by-4/5 mode open. Every transistor row simulates
-the drawn core from its extraction (`make extract`), with the input buffer,
-output buffers and bias block on their schematics and the routes between
-blocks as estimated wire loads. signoff's own table labels these rows "met
-on the schematic", because the configuration is of kind models, while the
+{CI_COMMIT} (the CI run), which ended SIGNOFF OPEN with model_agreement open.
+Every transistor row simulates the drawn core from its extraction (`make
+extract`), with the input buffer, output buffers, bias block and
+divide-by-4/5 stage on their schematics and the routes between blocks as
+estimated wire loads. The rows of the divide-by-4 mode are judged with the
+stage present and den low. signoff's own table labels these rows "met on
+the schematic", because the configuration is of kind models, while the
 cells file of every run names the core as extracted. The core alone signs
 off in signoff/todiv_core.toml (DRC, LVS, extraction and its own row at
 tt), which ended SIGNOFF PASS in the same run. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives the band codes and how the
-SoC picks one, power by block, input admittance, noise estimate, model and
-curves.
+SoC picks one, the divide-by-4/5 mode, power, input admittance, noise
+estimate, model and curves.
 
 | Row | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
-| divide_typical: division ratio, typical | 3.99 to 4.01 | 4.0001 | tt, code 4, 2.45 GHz | extracted core | CI run at becf35a |
-| divide_corners: output swing, every corner | at least 300 mV | 676 mV | ss_cold, code 6 | extracted core | CI run at becf35a |
-| wake: wake from pd release | at most 30 ns | 11.4 ns | ss_hot, code 7 | extracted core | CI run at becf35a |
-| lock_range: locking range, code 4 | at least 25% | 84.2% (1.41 to 3.46 GHz) | tt | extracted core | CI run at becf35a |
-| quadrature: quadrature error | within 4 deg | -3.10 / +2.30 deg | tt, 30 samples | extracted core | CI run at becf35a |
-| supply_pushing: supply pushing, code 4 | at most 12% / 100 mV | 4.36% | tt, 1.7 to 1.9 V | extracted core | CI run at becf35a |
-| power: power, 2.45 GHz | at most 10 mW | 6.44 mW | tt | extracted core | CI run at becf35a |
-| powerdown_current: power-down current | at most 2 uA | 0.0032 uA | ff_hot | extracted core | CI run at becf35a |
-| bias_stability: bias loop phase margin | at least 45 deg | 60.7 deg | ss_hot, vck loop | extracted core | CI run at becf35a |
-| model_agreement: model locking edges | within 5% | 5.26% (unmet) | tt, code 4 | model against extracted core | CI run at becf35a |
-| dual_typical, dual_power, dual_corners: divide-by-4/5 mode | datasheet limits | not built | | | |
-| small_input (stretch): swing, 200 mV input | at least 300 mV | 665 mV | ss_cold, 200 mV p-p | extracted core (stretch) | CI run at becf35a |
+| divide_typical: division ratio, typical | 3.99 to 4.01 | {DIVIDE_TYPICAL} | tt, code 4, 2.45 GHz | extracted core | CI run |
+| divide_corners: output swing, every corner | at least 300 mV | {DIVIDE_CORNERS} mV | {DIVIDE_CORNERS_AT} | extracted core | CI run |
+| wake: wake from pd release | at most 30 ns | {WAKE_NS} ns | {WAKE_AT} | extracted core | CI run |
+| lock_range: locking range, code 4 | at least 25% | {LOCK_RANGE} | tt | extracted core | CI run |
+| quadrature: quadrature error | within 4 deg | {QUAD} deg | tt, 30 samples | extracted core | CI run |
+| supply_pushing: supply pushing, code 4 | at most 12% / 100 mV | {PUSHING}% | tt, 1.7 to 1.9 V | extracted core | CI run |
+| power: power, 2.45 GHz | at most 10 mW | {POWER} mW | tt | extracted core | CI run |
+| powerdown_current: power-down current | at most 2 uA | {POWERDOWN} uA | ff_hot | extracted core | CI run |
+| bias_stability: bias loop phase margin | at least 45 deg | {STABILITY} deg | ss_hot, vck loop | extracted core | CI run |
+| model_agreement: model locking edges | within 5% | {MODEL} (error, see below) | tt, code 4 | model against extracted core | CI run |
+| dual_typical: divide-by-4/5 ratio, mc high | 4.99 to 5.01 | {DUAL_TYPICAL} | tt, code 4, 2.45 GHz | extracted core | CI run |
+| dual_power: power in the 4/5 mode | at most 10 mW | {DUAL_MW} mW | tt | extracted core | CI run |
+| dual_corners: outd swing, every corner, under a counter | at least 300 mV | {DUAL_CORNERS} mV | ss_cold, code 6 | extracted core | CI run |
+| small_input (stretch): swing, 200 mV input | at least 300 mV | {SMALL} mV | ss_cold, 200 mV p-p | extracted core (stretch) | CI run |
 | Model locking windows, every code and corner | none | datasheet, section 5.2 | five corners | model | make model-corners at 9a263f6 |
 | Band codes that divide the band, every corner | none | datasheet, section 5.1 | five corners | extracted core | make codes at 2f235cd |
 
 The quadrature error is the mean minus and plus three sigma over 30
-mismatch samples. The band search chose code 3 at tt (900 MHz
-free-running), code 6 at ss_cold (922 MHz), code 7 at ss_hot (937 MHz),
-code 1 at ff_cold (921 MHz) and code 2 at ff_hot (928 MHz). The lockrange
-bench found each edge to 3.0% of the centre frequency. The model bench found
-the transistors' code-4 edges at 1.368 and 3.458 GHz, to 1.36% of the
-centre, against the model's 1.440 and 3.293 GHz, so the model's window is
-narrower than the transistors' at both edges. Against the CI run at
-35e283f, the wake moved from 10.4 ns at ss_cold to 11.4 ns at ss_hot and
-the quadrature error by 0.01 degree, since the latch noise is now injected
-at 50 ps steps of the same density (design notes, section 10). Other seeds
-of the noise spread the ss_cold wake from 10.45 to 10.89 ns, and the ss_hot
-wake was not run with other seeds. The whole CI run took 11 min 14 s on 8 cores, against
-26 to 32 minutes before the cuts of the design notes, section 10, and a
-second and third clean-clone run, at commits 00cc73e and 5047832, took
-11 min 42 s and 11 min 12 s with the same figures.
+mismatch samples. The lockrange bench found each edge to 3.0% of the centre
+frequency. The model bench found the transistors' code-4 edges at {F_LOW} and
+{F_HIGH} GHz against the model's {M_LOW} and {M_HIGH} GHz. The locked limits mark
+model_agreement out of reach with its four attempts, and signoff reads each
+of those records as the name of a file, finds none and reports the row as
+an error, so it stays in signoff/pending although its figure is now under
+5%. Against the CI run at becf35a, the divide-by-4 figures moved with the
+stage's load on the I and Q outputs and with the latch noise, which is now
+injected at 100 ps steps of 0.32 uA, the same density as before (design
+notes, section 22.1). The modulus bench moved the selection at ss_cold and
+2.60 GHz within {MOVE_SS} input periods of the next phase's crossing and
+cleared the request within {CLEAR_SS}, against limits of 0.7 and 1 less the
+register's setup (datasheet, section 6.4). The whole CI run took {CI_TIME}
+on 8 cores and {CI_CPU} minutes of CPU time.
 
 ## 4. Set-up
 
@@ -134,6 +136,7 @@ The commands below cover everyday work.
 | `make layout-png` | doc/todiv_core_layout.png from the GDS, through KLayout |
 | `make model` | the real-number model (model/) under Verilator, build/model/todiv_model |
 | `make test` | `make model`, the Python tests, `make extract`, then `signoff run` on signoff/todiv_core.toml and signoff/todiv.toml |
+| `make dual-figures` | the divide-by-4/5 design benches outside CI (section 5) |
 
 Further targets record design sweeps outside CI (section 5). `.ci/run`
 installs what the tests use (a Python venv with numpy and pytest from
@@ -154,16 +157,20 @@ The project needs these tools on PATH:
 ## 5. Benches
 
 Every bench drives the VCO pins with two antiphase 100 mV sines at 0.9 V
-common mode behind 50 ohm each, loads each output pair with a powered
-todiv_inbuf on a supply of its own, and feeds iref from a 50 uA source on a
-supply of its own. Digital pins are driven through 1 kohm with 50 ps edges.
-Benches that start the ring inject seeded Gaussian noise currents (trrandom,
-0.45 uA at 50 ps steps) across each latch output pair, because devices are
-silent in a transient. The figure comes from the latch .noise run of
-`make noise` (design notes, section 8). The pushing and powerdown decks keep
-the same density at 10 ps steps of 1.0 uA (design notes, section 10). The
-loads and the noise sources are subcircuits of benches/loads.spice, which
-the harness and the core, inputcap, blockpower and jitter decks place.
+common mode behind 50 ohm each, loads each of the three output pairs (I, Q
+and outd) with a powered todiv_inbuf on a supply of its own, and feeds iref
+from a 50 uA source on a supply of its own. Digital pins (pd, the band
+code, mc and den) are driven through 1 kohm with 50 ps edges, and den and mc
+are low in every bench of the divide-by-4 mode. Benches that start the ring
+inject seeded Gaussian noise currents (trrandom, 0.32 uA at 100 ps steps)
+across each latch output pair of the ring and across the four state
+latches of the divide-by-4/5 stage, because devices are silent in a
+transient. The figure comes from the latch .noise run of `make noise`
+(design notes, sections 8 and 22.1). Every transient and AC deck uses
+ngspice's KLU solver, and the noise and jitter decks, whose .noise runs it
+breaks, use Sparse 1.3. The loads and the noise sources are subcircuits of
+benches/loads.spice, which the harness and the core, inputcap, blockpower
+and jitter decks place.
 
 | Bench | Form | Figures |
 |---|---|---|
@@ -174,6 +181,8 @@ the harness and the core, inputcap, blockpower and jitter decks place.
 | pushing | benches/pushing.sp, quiet ring at vdd - 0.1, vdd, vdd + 0.1 | pushing_pct, free_mhz |
 | powerdown | benches/powerdown.sp, pd high with the input running, 10 ns average | idd_ua |
 | model | benches/model.py, the latch, settle and quiet benches and the clock path's AC gain at the corner, the Verilator model's window on every code, then the transistors' code-4 edges by the lockrange trials from brackets 8% either side of the model's, each moved by its own width where it does not hold its edge | model_low_ghz, model_high_ghz, f_low_ghz, f_high_ghz, resolution_pct, edge_error_pct |
+| dual | benches/dual.sp with benches/post.py, the whole IP at tt, code 4, 2.45 GHz, den and mc held high, every outd period from 30 ns after pd release judged against 5 input periods | ratio, power_mw, period_error_ps, move_t, clear_t |
+| modulus | benches/modulus.py, the band bench's code choice, then 2.30 and 2.60 GHz from pd release and 2.45 GHz with den rising 20 ns after pd falls, each under a pulse-swallow counter in the bench (a comparator on outd clocks an XSPICE state machine that sets mc about 300 ps after each rising edge of outd), one run after another; every outd period from 30 ns after pd release or den rise is judged against the 4 or 5 input periods that mc commands | swing_mv (0 where any period is wrong), code, free_mhz, reset_after_tails_ns, move_t, clear_t |
 | stability | benches/stability.py, AC loop gain of the vck, vbin and vbn loops of todiv_bias by Tian's probe at the gate of each output device, pd low, code 4, quiet input | phase_margin_deg |
 | core | benches/core.sp with benches/post.py, the drawn core alone (below) | ratio, swing_mv |
 | quiet | band.py --quiet, no row (`make sweep`, `make coverage`) | free_mhz_code0 to 7 |
@@ -183,7 +192,10 @@ the harness and the core, inputcap, blockpower and jitter decks place.
 | settle | benches/settle.py, the whole IP from pd release, no row | tau_vbn_ns, tau_vck_ns, tau_vbin_ns, t99_vbn_ns and more |
 | gatetuned | benches/gatetuned.py, the pushing bench on the schematic core with the bank and with one gate-tuned PMOS per side (benches/gatetuned_latch.spice), whose gate is searched to the bank's code-4 frequency, no row (`make figures`) | pushing_bank_pct, pushing_gated_pct, vtune_v, free_bank_low_mhz to free_gated_high_mhz (each variant at vdd - 0.1, vdd, vdd + 0.1) |
 | inputcap | benches/inputcap.sp, AC admittance at vinp and vinn at 2.45 GHz, pd low, code 4, no row (`make figures`) | cin_diff_ff, rin_diff_ohm, cin_cmp_ff, cin_cmn_ff |
-| blockpower | benches/blockpower.sp on benches/todiv_split.spice, the typical run with one supply per block, no row (`make figures`) | ratio, bias_mw, inbuf_mw, core_mw, outbuf_i_mw, outbuf_q_mw, total_mw |
+| blockpower | benches/blockpower.sp on benches/todiv_split.spice, the typical run with one supply per block, no row (`make figures`) | ratio, bias_mw, inbuf_mw, core_mw, outbuf_i_mw, outbuf_q_mw, dual_mw, total_mw |
+| quaddual | the dual deck with the quadrature post script, one mismatch sample a run, no row (`make dual-figures`) | error_deg |
+| dualcap | benches/dualcap.sp, the stage alone at its balanced operating point, AC drive on the I pair at 612.5 MHz, den high or low, no row (`make dual-figures`) | cin_diff_ff |
+| mctiming | benches/mctiming.py, the modulus bench's counter at 2.60 GHz with seven delays from 0.05 to 1.4 ns, no row (`make dual-figures`) | code, delay_min_ns, delay_max_ns, failed_delays |
 | jitter | benches/jitter.sp with benches/post.py, .noise of a balanced copy of latch 1 and the I buffer against the edge slope of the typical run, an estimate, no row (`make figures`) | jitter_latch_fs, floor_latch_dbc, jitter_output_fs, floor_output_dbc |
 
 Division is judged by python/todiv on the last eight output periods. Every
@@ -192,6 +204,11 @@ least 300 mV p-p differential, Q must lag I by 90 degrees within 20 degrees,
 and the I phase sampled at every fourth input edge must drift less than 5
 degrees. The wake time is the first time after pd falls from which this
 holds to the end of the run, and a run that never divides prints its length.
+The divided output outd is judged by python/todiv/dual.py. Every period
+from 30 ns after pd release (or after den rises) to the end of the run must
+last the 4 or 5 input periods that mc commands at its first rising edge,
+within 0.5%, and swing at least 300 mV p-p differential, and at least eight
+periods must be judged.
 
 The core bench of signoff/todiv_core.toml clocks the extracted core alone at
 2.45 GHz on code 4. Two antiphase 0.66 V trapezoids with 50 ps edges drive it
@@ -214,6 +231,7 @@ doc/design_notes.rst.
 | `make crossed` | benches/crossed.toml: typical, band, powerdown and stability at four crossed corners (ss with low passives, ff at 1.62 V with high passives, supply against temperature) |
 | `make noise` | the latch .noise run at tt, ss_hot and ff_cold |
 | `make figures` | the gatetuned, inputcap, blockpower and jitter benches at tt |
+| `make dual-figures` | the dual and quaddual benches over 30 mismatch samples at tt, dualcap with den high and low, and mctiming at tt, ss_cold and ff_hot |
 | `make model-corners` | the model bench at the five corners, and doc/model_windows.rst from its records (generated) |
 | `make codes` | the codes bench at the five corners, and doc/code_table.rst from its records (generated) |
 | `make curves` | doc/curves/*.png from named runs (generated; installs matplotlib in a venv of its own) |
@@ -250,13 +268,16 @@ generated from the GDS by `make layout-png`.
 ## 7. Open items
 
 signoff/pending lists what is not met yet, and CI prints it on every run.
-model_agreement is unmet at 5.26%. The fourth attempt gave the model a
-time constant for the reading and the holding latch from the load
-conductance in each state, which pulled its code-4 window in by about 10%
-at both edges, past the transistors'. The four recorded attempts are in the
-design notes, section 19. The divide-by-4/5 stage (todiv_dual), its three
-locked rows (dual_typical, dual_power and dual_corners) and its planted
-fault are not built yet and stand in the list as such.
+model_agreement read {MODEL} in the CI run, under its 5%, and the locked
+limits mark it out of reach with four recorded attempts (design notes,
+section 19). signoff reads each of those records as a file name and reports
+the row as an error, so the row stays on the list. The spread of the
+divide-by-4/5 mode's stretched period over mismatch misses its
+budget of 3 ps at three sigma by a wide margin (design notes, section
+22.3), and stands on the list although no locked row judges it. The
+planted stage fault feeds the request's exclusive OR with the wrong state
+bit, because a first candidate, the state register clocked by the output
+multiplexer, still divided by five (design notes, section 22).
 
 ## 8. Documents
 
