@@ -325,3 +325,39 @@ def test_advances_reject_double_step():
 
     with pytest.raises(MeasureError, match="from 0 to 2"):
         dual.advances(t, vi, vq, *stage(t, times, [0, 2]), t_from=0.0)
+
+
+# ----------------------------------------------------------------------------
+# Reset release against the tail bias
+# ----------------------------------------------------------------------------
+def bias_and_reset(tail_ns, release_ns, vdd=1.8, stop_ns=40.0):
+    t = np.arange(0.0, stop_ns * 1e-9, 10e-12)
+    vbd = 0.8 * (1 - np.exp(-np.maximum(t - 1e-9, 0) / (tail_ns * 1e-9 / np.log(10))))
+    rst = vdd * (step(t, 1.2e-9) - step(t, release_ns * 1e-9))
+    return t, vbd, rst
+
+
+def test_reset_after_tails_known_delay():
+    # 90% of the bias is reached tail_ns after it starts at 1 ns
+    t, vbd, rst = bias_and_reset(tail_ns=8.0, release_ns=15.0)
+    delay = dual.reset_after_tails(t, vbd, rst, 0.2e-9, 1.8)
+    assert delay == pytest.approx(15.0e-9 - 9.0e-9, abs=0.05e-9)
+
+
+@pytest.mark.parametrize("tail_ns, release_ns", [(8.0, 5.0), (3.0, 20.0)])
+def test_reset_after_tails_sign_follows_order(tail_ns, release_ns):
+    t, vbd, rst = bias_and_reset(tail_ns, release_ns)
+    delay = dual.reset_after_tails(t, vbd, rst, 0.2e-9, 1.8)
+    assert np.sign(delay) == np.sign(release_ns - (1.0 + tail_ns))
+
+
+def test_reset_that_never_falls_fails():
+    t, vbd, _ = bias_and_reset(tail_ns=8.0, release_ns=15.0)
+    with pytest.raises(MeasureError, match="never fell"):
+        dual.reset_after_tails(t, vbd, np.full(t.shape, 1.8), 0.2e-9, 1.8)
+
+
+def test_bias_that_never_rises_fails():
+    t, _, rst = bias_and_reset(tail_ns=8.0, release_ns=15.0)
+    with pytest.raises(MeasureError, match="never came up"):
+        dual.reset_after_tails(t, np.zeros(t.shape), rst, 0.2e-9, 1.8)

@@ -194,3 +194,45 @@ def test_jitter_of_a_stuck_ip_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(sys, "argv", ["post.py", "jitter"])
     assert post.main() == 1
+
+
+# ----------------------------------------------------------------------------
+# Divide-by-4/5 mode
+# ----------------------------------------------------------------------------
+def write_dual(folder, divisor=5, columns_left_out=()):
+    """Input sine, outd at F_CLOCK / divisor, mc high, a 5 mA supply."""
+    t = np.arange(0.0, 52e-9, 2e-12)
+    vco = 0.1 * np.sin(2 * np.pi * F_CLOCK * t)
+    phase = 2 * np.pi * F_CLOCK / divisor * t
+    vd = 0.6 * np.tanh(3 * np.sin(phase)) / np.tanh(3)
+    vi = 0.6 * np.sin(2 * np.pi * F_CLOCK / 4 * t)
+    vq = 0.6 * np.sin(2 * np.pi * F_CLOCK / 4 * t - np.pi / 2)
+    data = {"time": t, "v(vinp)": 0.9 + vco, "v(vinn)": 0.9 - vco,
+            "v(outip)": 1.5 + vi / 2, "v(outin)": 1.5 - vi / 2,
+            "v(outqp)": 1.5 + vq / 2, "v(outqn)": 1.5 - vq / 2,
+            "v(outdp)": 1.5 + vd / 2, "v(outdn)": 1.5 - vd / 2,
+            "v(xh.mc)": np.full(t.shape, 1.8), "i(vdd)": np.full(t.shape, -5e-3)}
+    for node in "absu":
+        data[f"v(xh.xdut.xdual.{node}p)"] = np.full(t.shape, 1.6)
+        data[f"v(xh.xdut.xdual.{node}n)"] = np.full(t.shape, 1.6)
+    names = [name for name in data if name not in columns_left_out]
+    np.savetxt(folder / "wave.txt", np.column_stack([data[name] for name in names]),
+               header=" ".join(names), comments="")
+
+
+@pytest.mark.parametrize("divisor", [5, 4])
+def test_dual_ratio_and_power(tmp_path, capsys, monkeypatch, divisor):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_dual(tmp_path, divisor)
+    post.dual_mode(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["ratio"] == pytest.approx(divisor, rel=1e-3)
+    assert values["power_mw"] == pytest.approx(9.0, rel=1e-3)
+
+
+def test_dual_without_mc_fails(tmp_path, monkeypatch):
+    write_dual(tmp_path, columns_left_out=("v(xh.mc)",))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(sys, "argv", ["post.py", "dual"])
+    assert post.main() == 1
