@@ -14,7 +14,7 @@ from todiv.bench import Run, corner_vdd, environment, figure, guarded, note, run
 from todiv.quiet import quiet_sweep  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from modulus import FRAMES, SAVED_DUAL, SEED, T_PD, trim_final_repeat  # noqa: E402
+from modulus import SAVED_DUAL, T_PD, trim_final_repeat, write_counter  # noqa: E402
 
 GHZ      = 2.60
 JUDGE_NS = 30.0
@@ -49,8 +49,7 @@ def divides(folder, code, vdd, delay_ns, counter):
 def sweep():
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = corner_vdd()
-    counter = folder / "counter.txt"
-    counter.write_text(dual.state_table(dual.swallow_pattern(SEED, FRAMES)))
+    counter = write_counter(folder)
     free = quiet_sweep(folder, vdd)
     code = ranked_codes(free)[0]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:

@@ -82,12 +82,16 @@ def judged(folder, code, vdd, spec, counter):
 # ----------------------------------------------------------------------------
 # Code choice as in the band bench, then the three runs
 # ----------------------------------------------------------------------------
+def write_counter(folder):
+    counter = folder / "counter.txt"
+    counter.write_text(dual.state_table(dual.swallow_pattern(SEED, FRAMES)))
+    return counter
+
+
 def search():
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = corner_vdd()
-    counter = folder / "counter.txt"
-    counter.write_text(dual.state_table(dual.swallow_pattern(SEED, FRAMES)))
-
+    counter = write_counter(folder)
     free = quiet_sweep(folder, vdd)
     best = None
     for code in ranked_codes(free)[:2]:
