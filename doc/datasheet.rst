@@ -12,11 +12,11 @@ Todiv, divide-by-4 quadrature prescaler for 2.4 GHz, with a divide-by-4/5 output
 Todiv divides the 2.3 to 2.6 GHz differential output of a VCO by four into
 quadrature CML outputs, I and Q, for the synthesizer of a low-power radio on
 SKY130 (sky130A). It runs from one 1.62 to 1.98 V supply over -40 to 85 C,
-draws 6.4 mW at 2.45 GHz, and divides correctly within {WAKE_NS} ns of power-down
+draws 6.4 mW at 2.45 GHz, and divides correctly within 11.3 ns of power-down
 release, so the synthesizer can be power cycled packet by packet. A
 divide-by-4/5 stage behind the I and Q outputs gives a third output, outd,
 for the pulse-swallow counter of an integer-N synthesizer, and raises the
-power to {DUAL_MW} mW while den enables it (section 6).
+power to 9.40 mW while den enables it (section 6).
 
 The core is a ring of four dynamic CML latches with one inversion. Each latch
 is a differential pair with no cross-coupled pair, so it has one dominant
@@ -119,32 +119,32 @@ and the divide-by-4/5 stage on their schematics and the routes between
 blocks as estimated wire loads. The rows of the divide-by-4 mode are judged
 with the stage present and den low. The model figure compares the
 real-number model with those transistors. Every figure comes from the whole
-sign-off run of ``.ci/run`` on a fresh clone of commit {CI_COMMIT}, called the
+sign-off run of ``.ci/run`` on a fresh clone of commit 16e9274, called the
 CI run below.
 
 ==========================  ====================  ========================  ====================  ============================
 Parameter                   Limit                 Worst figure              Where                 Source
 ==========================  ====================  ========================  ====================  ============================
-Division ratio, typical     3.99 to 4.01          {DIVIDE_TYPICAL}                    tt, code 4, 2.45 GHz  extracted core
-Output swing, every corner  at least 300 mV       {DIVIDE_CORNERS} mV                    {DIVIDE_CORNERS_AT}       extracted core
-Wake from pd release        at most 30 ns         {WAKE_NS} ns                   {WAKE_AT}        extracted core
-Locking range, code 4       at least 25%          {LOCK_RANGE}  tt                    extracted core
-Quadrature error            within 4 deg          {QUAD} deg         tt, 30 samples        extracted core
-Supply pushing, code 4      at most 12% / 100 mV  {PUSHING}%                     tt, 1.7 to 1.9 V      extracted core
-Power, 2.45 GHz             at most 10 mW         {POWER} mW                   tt                    extracted core
-Power-down current          at most 2 uA          {POWERDOWN} uA                 ff_hot                extracted core
-Bias loop phase margin      at least 45 deg       {STABILITY} deg                  ss_hot, vck loop      extracted core
-Model locking edges         within 5%             {MODEL} (error)            tt, code 4            model against extracted core
-4/5 ratio, mc high          4.99 to 5.01          {DUAL_TYPICAL}                    tt, code 4, 2.45 GHz  extracted core
-Power, 4/5 mode, 2.45 GHz   at most 10 mW         {DUAL_MW} mW                   tt                    extracted core
-outd swing, every corner    at least 300 mV       {DUAL_CORNERS} mV                    ss_cold, code 6       extracted core
-Swing, 200 mV input         at least 300 mV       {SMALL} mV                    ss_cold, 200 mV p-p   extracted core (stretch)
+Division ratio, typical     3.99 to 4.01          4.0000                    tt, code 4, 2.45 GHz  extracted core
+Output swing, every corner  at least 300 mV       664 mV                    ss_cold, code 6       extracted core
+Wake from pd release        at most 30 ns         11.3 ns                   ss_hot, code 7        extracted core
+Locking range, code 4       at least 25%          84.2% (1.41 to 3.46 GHz)  tt                    extracted core
+Quadrature error            within 4 deg          -3.29 / +2.42 deg         tt, 30 samples        extracted core
+Supply pushing, code 4      at most 12% / 100 mV  4.38%                     tt, 1.7 to 1.9 V      extracted core
+Power, 2.45 GHz             at most 10 mW         6.44 mW                   tt                    extracted core
+Power-down current          at most 2 uA          0.0045 uA                 ff_hot                extracted core
+Bias loop phase margin      at least 45 deg       60.8 deg                  ss_hot, vck loop      extracted core
+Model locking edges         within 5%             4.76% (error)             tt, code 4            model against extracted core
+4/5 ratio, mc high          4.99 to 5.01          5.0000                    tt, code 4, 2.45 GHz  extracted core
+Power, 4/5 mode, 2.45 GHz   at most 10 mW         9.40 mW                   tt                    extracted core
+outd swing, every corner    at least 300 mV       437 mV                    ss_cold, code 6       extracted core
+Swing, 200 mV input         at least 300 mV       654 mV                    ss_cold, 200 mV p-p   extracted core (stretch)
 ==========================  ====================  ========================  ====================  ============================
 
 The quadrature error is the mean minus and plus three sigma. The locking
 range was found to 3.0% of its centre. The model bench found the
-transistors' code-4 edges at {F_LOW} and {F_HIGH} GHz against the model's {M_LOW}
-and {M_HIGH} GHz, so the edges agree within 5% with the stage present. The
+transistors' code-4 edges at 1.382 and 3.458 GHz against the model's 1.440
+and 3.293 GHz, so the edges agree within 5% with the stage present. The
 locked limits mark model_agreement out of reach with its records, and
 signoff reads each of those records as a file name, finds no such file and
 reports the row as an error, so it stands in signoff/pending (section 11).
@@ -300,9 +300,9 @@ behind outd then divides by any N = 4P + S with S no larger than P.
 
 With den low the stage's tails and reset are off, it draws leakage only,
 and the I and Q outputs and every row of the divide-by-4 mode are as in
-section 4. The stage loads each of the I and Q pairs with {CAP_DEN1} fF
-differential with den high and {CAP_DEN0} fF with den low at 612.5 MHz
-(dualcap bench, ``make dual-figures`` at commit {DF_COMMIT}, the stage alone at its
+section 4. The stage loads each of the I and Q pairs with 7.0 fF
+differential with den high and 5.7 fF with den low at 612.5 MHz
+(dualcap bench, ``make dual-figures`` at commit 75868a9, the stage alone at its
 balanced operating point), plus the route to the stage.
 
 6.2. Timing of mc
@@ -314,13 +314,23 @@ the length of the period that this edge starts: high gives 5T, low gives
 sets the next period. The table below gives the delays from the crossing
 of outd to the change of mc at the pin with which every period divided as
 commanded, at 2.60 GHz (mctiming bench, ``make dual-figures`` at commit
-{DF_COMMIT}), from runs at the delays {DELAYS} ns.
+75868a9), from runs at the delays 0.05, 0.2, 0.6, 1.0, 1.2, 1.3 and 1.4 ns.
 
 =======  ====  ======================  ==================
 Corner   Code  Delays that divided     Delays that failed
 =======  ====  ======================  ==================
-{MCTABLE}
+tt       3     0.05 to 1.2             1.3, 1.4
+ss_cold  6     0.05 to 1.2             1.3, 1.4
+ff_hot   2     0.05 to 1.3             1.4
 =======  ====  ======================  ==================
+
+The comparator and the driver add about 85 ps to each delay, so a delay of
+1.2 ns changes mc about 0.25 ns before the next rising edge of a 4T period
+at 2.60 GHz, and 1.3 ns about 0.15 ns before it. mc must therefore be set
+up 0.15 to 0.25 ns before the rising edge of outd at tt and ss_cold, and
+0.05 to 0.15 ns at ff_hot. The shortest delay tried changes mc about
+0.14 ns after the edge and still sets the next period, so the hold time is
+under 0.14 ns.
 
 6.3. Start
 ----------
@@ -352,19 +362,24 @@ with targets of 0.5 T and 0.8 T at ss_cold and 2.60 GHz.
 =======  ====  ==========  ========  =========  ==================
 Corner   Code  outd swing  Move (T)  Clear (T)  Reset after tails
 =======  ====  ==========  ========  =========  ==================
-{CORNERTABLE}
+tt       3     558 mV      0.463     0.608      5.9 ns
+ss_cold  6     437 mV      0.518     0.700      8.0 ns
+ss_hot   7     526 mV      0.561     0.764      7.8 ns
+ff_cold  1     601 mV      0.366     0.481      4.2 ns
+ff_hot   2     653 mV      0.416     0.538      5.4 ns
 =======  ====  ==========  ========  =========  ==================
 
 With mc held high at tt and 2.45 GHz the dual bench read a ratio of
-{DUAL_TYPICAL}, a move of {DUAL_MOVE} T and a clear of {DUAL_CLEAR} T (CI run). Over the 30
+5.0000, a move of 0.433 T and a clear of 0.584 T (CI run). Over the 30
 mismatch samples at tt the worst period of each run differed from 5T by
-{SPREAD} (dual bench, ``make dual-figures`` at commit {DF_COMMIT}). That
-misses the budget of 3 ps at three sigma for the difference between two
-phase paths, and 23 of the 30 runs held a period outside the judge's 0.5%
-of the period ({TOL_PS} ps), so a part's stretched periods can be off by
-up to about 1.3% of 5T. No locked row judges mismatch in this mode. With the stage on, the
-quadrature error of I and Q over the same samples read {QUAD_DUAL} deg,
-against {QUAD} deg with den low in the CI run.
+14.9 ps on average, with a sigma of 6.6 ps and a worst of 26.7 ps (dual
+bench, ``make dual-figures`` at commit 75868a9). That misses the budget of
+3 ps at three sigma for the difference between two phase paths, and 23 of
+the 30 runs held a period outside the judge's 0.5% of the period
+(10.2 ps), so a part's stretched periods can be off by up to about 1.3% of
+5T. No locked row judges mismatch in this mode. With the stage on, the
+quadrature error of I and Q over the same samples read -3.34 / +2.46 deg,
+against -3.29 / +2.42 deg with den low in the CI run.
 
 6.5. Power
 ----------
@@ -379,9 +394,9 @@ outd, and a 0.46 kohm load keeps the periods within 0.3% of their commands
 =====================================  ========
 Mode                                   Power
 =====================================  ========
-Divide-by-4 (den low)                  {POWER} mW
-Divide-by-4/5 (den high, mc high)      {DUAL_MW} mW
-Divide-by-4/5 stage                    {STAGE_MW} mW
+Divide-by-4 (den low)                  6.44 mW
+Divide-by-4/5 (den high, mc high)      9.40 mW
+Divide-by-4/5 stage                    2.96 mW
 =====================================  ========
 
 7. Power
@@ -407,7 +422,7 @@ Total              6.438 mW
 The table predates the divide-by-4/5 stage, which draws leakage only with
 den low, and the blockpower bench was not run again. Section 6.5 gives the
 power in each mode from the CI run. With pd high the supply current is
-{POWERDOWN} uA at ff_hot (CI run), with the reference excluded.
+0.0045 uA at ff_hot (CI run), with the reference excluded.
 
 8. Input
 ========
@@ -530,8 +545,8 @@ upper edge is within 2.5%. model_agreement, the edges within 5% at tt, was
 therefore unmet at 5.26% in these runs, and the project's own goal of 5%
 at every corner is missed at four corners. The table predates the
 divide-by-4/5 stage. With the stage present and den low, the CI run found
-the transistors' code-4 edges at {F_LOW} and {F_HIGH} GHz against the same model
-edges, {MODEL} at tt (section 4). The model does not yet hold the stage, and
+the transistors' code-4 edges at 1.382 and 3.458 GHz against the same model
+edges, 4.76% at tt (section 4). The model does not yet hold the stage, and
 ``make model-corners`` was not run again. The model is a guide to the codes'
 windows within about 15%, not a replacement for the lockrange search
 (design notes, section 19).

@@ -1532,7 +1532,7 @@ tails were up 12 to 13 ns after pd release, after the fixed delay.
 
 **Fix.** A PMOS copy of the stage's bias current, an eighth of it, charges
 the 0.2 pF timing node, so the delay starts when the tails start and scales
-with their current. The reset is now released {RESET_MIN} to {RESET_MAX} ns after the
+with their current. The reset is now released 4.2 to 8.0 ns after the
 tails are up (CI run) and about 15 to 21 ns after pd release, and the
 stage divides from its first judged period at 30 ns.
 
@@ -1595,22 +1595,61 @@ The clean-clone run below gives the time of the stage as built.
 22.2. Figures of the stage
 --------------------------
 
-``.ci/run`` on a fresh clone of commit {CI_COMMIT}, with CI=true, an empty HOME,
+``.ci/run`` on a fresh clone of commit 16e9274, with CI=true, an empty HOME,
 no standard input and a read-only copy of the shared folder beside it,
-exited {CI_EXIT} after {CI_TIME} of wall time and {CI_CPU} minutes of CPU time on 8
+exited 0 after 27 min 46 s of wall time and 195 minutes of CPU time on 8
 cores. The table below gives the stage's figures at every corner from its
 modulus bench, at 2.60 GHz for the move and the clear.
 
 =======  ====  ==========  ========  =========  ==================
 Corner   Code  outd swing  Move (T)  Clear (T)  Reset after tails
 =======  ====  ==========  ========  =========  ==================
-{CORNERTABLE}
+tt       3     558 mV      0.463     0.608      5.9 ns
+ss_cold  6     437 mV      0.518     0.700      8.0 ns
+ss_hot   7     526 mV      0.561     0.764      7.8 ns
+ff_cold  1     601 mV      0.366     0.481      4.2 ns
+ff_hot   2     653 mV      0.416     0.538      5.4 ns
 =======  ====  ==========  ========  =========  ==================
 
 The move meets 0.7 T at every corner and misses its 0.5 T target at ss_cold
-by {MOVE_MISS} T. The clear meets its 0.8 T target at ss_cold, and reads {CLEAR_WORST} T at
+by 0.018 T. The clear meets its 0.8 T target at ss_cold, and reads 0.764 T at
 ss_hot, the slowest corner of the stage. outd's swing misses the 450 mV
-target at ss_cold ({DUAL_CORNERS} mV) and meets the 300 mV of dual_corners.
+target at ss_cold (437 mV) and meets the 300 mV of dual_corners.
+
+The table below sets the rows of the divide-by-4 mode in this run against
+the CI run at becf35a, before the stage. Every row is still met. The
+quadrature error moved by about 0.2 deg with the stage's load on the I and
+Q pairs and the new noise steps, and the power-down current by 1.3 nA with
+the stage's leakage.
+
+=================  ======================  ======================
+Row                CI run at becf35a       CI run at 16e9274
+=================  ======================  ======================
+divide_typical     4.0001                  4.0000
+divide_corners     676 mV (ss_cold)        664 mV (ss_cold)
+wake               11.4 ns (ss_hot)        11.3 ns (ss_hot)
+lock_range         84.2%                   84.2%
+quadrature         -3.10 / +2.30 deg       -3.29 / +2.42 deg
+supply_pushing     4.36%                   4.38%
+power              6.44 mW                 6.44 mW
+powerdown_current  0.0032 uA               0.0045 uA
+bias_stability     60.7 deg                60.8 deg
+model_agreement    5.26%                   4.76% (error, see below)
+small_input        665 mV                  654 mV
+=================  ======================  ======================
+
+model_agreement's figure fell under 5% because the transistors' lower edge
+moved from 1.368 to 1.382 GHz with the stage present, while the model's
+edges did not move. The locked limits mark the row out of reach with its
+records as text, and signoff reads each record as a file name, so it
+reports the row as an error. The row stays in signoff/pending.
+
+The run took 5 min 39 s longer than ``.ci/run`` at commit 1a2b660 in this
+tree (22 min 7 s), with the same benches but for the reset and the tests,
+on a machine whose speed varied by about 30% over the session. Its 195
+minutes of CPU time are about twice the 100 that keep a 2-core machine
+inside CI's two hours with room to spare, so a 2-core run would take about
+100 minutes. That was not run.
 
 22.3. Runs outside CI
 ---------------------

@@ -293,7 +293,7 @@ design notes, section 22.
        stage's inputs. The state latches carry twice the current of the
        other gates and steer the multiplexers with 0.6 V, and the
        multiplexers are current trees, so the select acts on one level.
-       The move reads {MOVE_SS} T at ss_cold and 2.6 GHz, inside 0.7 T, against
+       The move reads 0.518 T at ss_cold and 2.6 GHz, inside 0.7 T, against
        the 0.5 T target.
      - move_t of the modulus bench at every corner and of the dual bench
        at tt; dual_corners
@@ -305,7 +305,7 @@ design notes, section 22.
      - The request is the parity of the state sampled while the output is
        low, exclusive-ORed with mc, so the move itself flips the parity
        and clears the request with one gate delay after the state latch.
-       The clear reads {CLEAR_SS} T at ss_cold and 2.6 GHz against the 0.8 T
+       The clear reads 0.700 T at ss_cold and 2.6 GHz against the 0.8 T
        target. A state latch that leaked through weak clocking divided by
        six at ss_hot in an early sizing (design notes, section 22).
      - clear_t of the modulus and dual benches; dual_typical
@@ -319,7 +319,7 @@ design notes, section 22.
        exactly one phase. A reset sink on one output of each state and
        request latch holds them at state 0 until a copy of the stage's
        bias current has charged a timing node, so the reset is released
-       {RESET_MIN} to {RESET_MAX} ns after the tails reach 90% of their bias at the five
+       4.2 to 8.0 ns after the tails reach 90% of their bias at the five
        corners. den and pd gate the reset line, so that it draws nothing
        in power-down. The benches inject seeded noise at the four state
        latches, and the modulus bench raises den after the ring has
@@ -336,7 +336,7 @@ design notes, section 22.
        then took 36 min 47 s. KLU for every transient, the latch noise at
        100 ps steps of the same density, the pushing and power-down decks
        on that noise, and the modulus runs one after another brought it to
-       {CI_TIME} in a clean-clone run (design notes, section 22).
+       27 min 46 s in a clean-clone run (design notes, section 22).
      - the recorded clean-clone CI time
    * - D5
      - Each I and Q pair drives two phases into both multiplexers, so four

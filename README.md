@@ -75,7 +75,7 @@ The top level (spice/todiv.spice) has the pins below.
 
 The table below gives every row of the locked specification, from the whole
 `signoff run signoff/todiv.toml` of `.ci/run` on a fresh clone of commit
-{CI_COMMIT} (the CI run), which ended SIGNOFF OPEN with model_agreement open.
+16e9274 (the CI run), which ended SIGNOFF OPEN with model_agreement open.
 Every transistor row simulates the drawn core from its extraction (`make
 extract`), with the input buffer, output buffers, bias block and
 divide-by-4/5 stage on their schematics and the routes between blocks as
@@ -91,27 +91,27 @@ estimate, model and curves.
 
 | Row | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
-| divide_typical: division ratio, typical | 3.99 to 4.01 | {DIVIDE_TYPICAL} | tt, code 4, 2.45 GHz | extracted core | CI run |
-| divide_corners: output swing, every corner | at least 300 mV | {DIVIDE_CORNERS} mV | {DIVIDE_CORNERS_AT} | extracted core | CI run |
-| wake: wake from pd release | at most 30 ns | {WAKE_NS} ns | {WAKE_AT} | extracted core | CI run |
-| lock_range: locking range, code 4 | at least 25% | {LOCK_RANGE} | tt | extracted core | CI run |
-| quadrature: quadrature error | within 4 deg | {QUAD} deg | tt, 30 samples | extracted core | CI run |
-| supply_pushing: supply pushing, code 4 | at most 12% / 100 mV | {PUSHING}% | tt, 1.7 to 1.9 V | extracted core | CI run |
-| power: power, 2.45 GHz | at most 10 mW | {POWER} mW | tt | extracted core | CI run |
-| powerdown_current: power-down current | at most 2 uA | {POWERDOWN} uA | ff_hot | extracted core | CI run |
-| bias_stability: bias loop phase margin | at least 45 deg | {STABILITY} deg | ss_hot, vck loop | extracted core | CI run |
-| model_agreement: model locking edges | within 5% | {MODEL} (error, see below) | tt, code 4 | model against extracted core | CI run |
-| dual_typical: divide-by-4/5 ratio, mc high | 4.99 to 5.01 | {DUAL_TYPICAL} | tt, code 4, 2.45 GHz | extracted core | CI run |
-| dual_power: power in the 4/5 mode | at most 10 mW | {DUAL_MW} mW | tt | extracted core | CI run |
-| dual_corners: outd swing, every corner, under a counter | at least 300 mV | {DUAL_CORNERS} mV | ss_cold, code 6 | extracted core | CI run |
-| small_input (stretch): swing, 200 mV input | at least 300 mV | {SMALL} mV | ss_cold, 200 mV p-p | extracted core (stretch) | CI run |
+| divide_typical: division ratio, typical | 3.99 to 4.01 | 4.0000 | tt, code 4, 2.45 GHz | extracted core | CI run |
+| divide_corners: output swing, every corner | at least 300 mV | 664 mV | ss_cold, code 6 | extracted core | CI run |
+| wake: wake from pd release | at most 30 ns | 11.3 ns | ss_hot, code 7 | extracted core | CI run |
+| lock_range: locking range, code 4 | at least 25% | 84.2% (1.41 to 3.46 GHz) | tt | extracted core | CI run |
+| quadrature: quadrature error | within 4 deg | -3.29 / +2.42 deg | tt, 30 samples | extracted core | CI run |
+| supply_pushing: supply pushing, code 4 | at most 12% / 100 mV | 4.38% | tt, 1.7 to 1.9 V | extracted core | CI run |
+| power: power, 2.45 GHz | at most 10 mW | 6.44 mW | tt | extracted core | CI run |
+| powerdown_current: power-down current | at most 2 uA | 0.0045 uA | ff_hot | extracted core | CI run |
+| bias_stability: bias loop phase margin | at least 45 deg | 60.8 deg | ss_hot, vck loop | extracted core | CI run |
+| model_agreement: model locking edges | within 5% | 4.76% (error, see below) | tt, code 4 | model against extracted core | CI run |
+| dual_typical: divide-by-4/5 ratio, mc high | 4.99 to 5.01 | 5.0000 | tt, code 4, 2.45 GHz | extracted core | CI run |
+| dual_power: power in the 4/5 mode | at most 10 mW | 9.40 mW | tt | extracted core | CI run |
+| dual_corners: outd swing, every corner, under a counter | at least 300 mV | 437 mV | ss_cold, code 6 | extracted core | CI run |
+| small_input (stretch): swing, 200 mV input | at least 300 mV | 654 mV | ss_cold, 200 mV p-p | extracted core (stretch) | CI run |
 | Model locking windows, every code and corner | none | datasheet, section 5.2 | five corners | model | make model-corners at 9a263f6 |
 | Band codes that divide the band, every corner | none | datasheet, section 5.1 | five corners | extracted core | make codes at 2f235cd |
 
 The quadrature error is the mean minus and plus three sigma over 30
 mismatch samples. The lockrange bench found each edge to 3.0% of the centre
-frequency. The model bench found the transistors' code-4 edges at {F_LOW} and
-{F_HIGH} GHz against the model's {M_LOW} and {M_HIGH} GHz. The locked limits mark
+frequency. The model bench found the transistors' code-4 edges at 1.382 and
+3.458 GHz against the model's 1.440 and 3.293 GHz. The locked limits mark
 model_agreement out of reach with its four attempts, and signoff reads each
 of those records as the name of a file, finds none and reports the row as
 an error, so it stays in signoff/pending although its figure is now under
@@ -119,10 +119,10 @@ an error, so it stays in signoff/pending although its figure is now under
 stage's load on the I and Q outputs and with the latch noise, which is now
 injected at 100 ps steps of 0.32 uA, the same density as before (design
 notes, section 22.1). The modulus bench moved the selection at ss_cold and
-2.60 GHz within {MOVE_SS} input periods of the next phase's crossing and
-cleared the request within {CLEAR_SS}, against limits of 0.7 and 1 less the
-register's setup (datasheet, section 6.4). The whole CI run took {CI_TIME}
-on 8 cores and {CI_CPU} minutes of CPU time.
+2.60 GHz within 0.518 input periods of the next phase's crossing and
+cleared the request within 0.700, against limits of 0.7 and 1 less the
+register's setup (datasheet, section 6.4). The whole CI run took 27 min 46 s
+on 8 cores and 195 minutes of CPU time.
 
 ## 4. Set-up
 
@@ -268,7 +268,7 @@ generated from the GDS by `make layout-png`.
 ## 7. Open items
 
 signoff/pending lists what is not met yet, and CI prints it on every run.
-model_agreement read {MODEL} in the CI run, under its 5%, and the locked
+model_agreement read 4.76% in the CI run, under its 5%, and the locked
 limits mark it out of reach with four recorded attempts (design notes,
 section 19). signoff reads each of those records as a file name and reports
 the row as an error, so the row stays on the list. The spread of the
