@@ -266,10 +266,10 @@ findings and the runs that cover them.
        where it does not hold.
      - ``make codes`` and its table (datasheet, section 5)
 
-5. Review of the divide-by-4/5 plan
-===================================
+5. Review of the divide-by-4/5 stage
+====================================
 
-The plan of the phase-switching stage was reviewed by reading, with the
+The design of the phase-switching stage was reviewed by reading, with the
 netlists and figures of the divide-by-4 IP at hand, before the stage was
 built. The table gives the five findings, the change made for each and the
 run that covers it now. The figures are those of the runs named in the
