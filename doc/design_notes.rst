@@ -1644,7 +1644,13 @@ edges did not move. The locked limits mark the row out of reach with its
 records as text, and signoff reads each record as a file name, so it
 reports the row as an error. The row stays in signoff/pending.
 
-The run took 5 min 39 s longer than ``.ci/run`` at commit 1a2b660 in this
+The same clean-clone run at commit 666c609, which changed only comments of
+the stage, the datasheet and notes, two helpers of the benches and eight
+tests, exited 0 after 25 min 24 s and 183 minutes of CPU time with 240
+tests passed and the same figures to their printed digits (dual_corners
+436.97 against 437.11 mV).
+
+The run at 16e9274 took 5 min 39 s longer than ``.ci/run`` at commit 1a2b660 in this
 tree (22 min 7 s), with the same benches but for the reset and the tests,
 on a machine whose speed varied by about 30% over the session. Its 195
 minutes of CPU time are about twice the 100 that keep a 2-core machine

@@ -122,7 +122,8 @@ notes, section 22.1). The modulus bench moved the selection at ss_cold and
 2.60 GHz within 0.518 input periods of the next phase's crossing and
 cleared the request within 0.700, against limits of 0.7 and 1 less the
 register's setup (datasheet, section 6.4). The whole CI run took 27 min 46 s
-on 8 cores and 195 minutes of CPU time.
+on 8 cores and 195 minutes of CPU time. A second clean-clone run, at commit
+666c609, took 25 min 24 s with the same figures.
 
 ## 4. Set-up
 
