@@ -63,15 +63,18 @@ def judged(folder, code, vdd, spec, counter):
     t = data["time"]
     t_on = max(T_PD, den_ns * 1e-9)
     t_from = t_on + JUDGE_NS * 1e-9
-    reset = dual.reset_after_tails(t, data["v(xh.xdut.xdual.vbd)"], data["v(xh.xdut.xdual.rst)"], t_on, vdd)
     vin = data["v(vinp)"] - data["v(vinn)"]
+    # A stage whose reset never releases, or whose output cannot be judged,
+    # fails the run rather than the bench.
     try:
+        reset = dual.reset_after_tails(t, data["v(xh.xdut.xdual.vbd)"], data["v(xh.xdut.xdual.rst)"],
+                                       t_on, vdd)
         result = dual.judge_modulus(t, vin, pair("outd"), data["v(xh.mc)"], t_from, vdd / 2)
     except MeasureError as error:
         note(f"code {code} at {ghz:.2f} GHz ({name}): does not divide ({error})")
-        return None, [], reset
+        return None, [], None
     moves = dual.advances(t, pair("outi"), pair("outq"), stage("a"), stage("b"),
-                          stage("s"), stage("u"), t_from)
+                          stage("s"), stage("u"), t_from) if result.divides else []
     shown = " ".join(f"{length:.3f}/{command}" for length, command in zip(result.lengths, result.commands))
     note(f"code {code} at {ghz:.2f} GHz ({name}): {len(result.lengths)} periods, "
          f"{result.wrong} wrong, swing {result.swing_v * 1e3:.0f} mV, reset released "
@@ -108,7 +111,9 @@ def search():
     figure("swing_mv", measure.worst(swings, "min") * 1e3)
     figure("code", code)
     figure("free_mhz", free[code] / 1e6)
-    figure("reset_after_tails_ns", min(reset for _, _, reset in outcome) * 1e9)
+    resets = [reset for _, _, reset in outcome if reset is not None]
+    if resets:
+        figure("reset_after_tails_ns", min(resets) * 1e9)
     timing = [item for _, items, _ in outcome for item in items]
     if timing:
         figure("move_t", max(move.move_s / period for move, period in timing))

@@ -114,6 +114,9 @@ def dual_mode(folder):
     figure("period_error_ps", max(abs(length - command) for length, command
                                   in zip(result.lengths, result.commands)) / result.f_in_hz * 1e12)
 
+    if not result.divides:
+        note("a period differs from its command, so no move or clear is printed")
+        return
     moves = dual.advances(t, pair("v({}{})", "outi"), pair("v({}{})", "outq"),
                           *(pair(STAGE, node) for node in "absu"), T_PD + JUDGE_S)
     if not moves:
