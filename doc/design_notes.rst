@@ -1648,7 +1648,10 @@ The same clean-clone run at commit 666c609, which changed only comments of
 the stage, the datasheet and notes, two helpers of the benches and eight
 tests, exited 0 after 25 min 24 s and 183 minutes of CPU time with 240
 tests passed and the same figures to their printed digits (dual_corners
-436.97 against 437.11 mV).
+436.97 against 437.11 mV). A third, at commit 32760a7, in which a stuck
+reset or an output that cannot be judged fails a modulus run rather than
+the bench, exited 0 after 24 min 51 s and 178 minutes of CPU time with the
+same figures.
 
 The run at 16e9274 took 5 min 39 s longer than ``.ci/run`` at commit 1a2b660 in this
 tree (22 min 7 s), with the same benches but for the reset and the tests,

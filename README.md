@@ -123,7 +123,8 @@ notes, section 22.1). The modulus bench moved the selection at ss_cold and
 cleared the request within 0.700, against limits of 0.7 and 1 less the
 register's setup (datasheet, section 6.4). The whole CI run took 27 min 46 s
 on 8 cores and 195 minutes of CPU time. A second clean-clone run, at commit
-666c609, took 25 min 24 s with the same figures.
+666c609, took 25 min 24 s, and a third, at commit 32760a7, 24 min 51 s,
+both with the same figures.
 
 ## 4. Set-up
 
