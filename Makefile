@@ -7,7 +7,7 @@ MAGIC   ?= magic
 KLAYOUT ?= klayout
 VERILATOR ?= verilator
 CONFIG  := signoff/todiv.toml
-CORE    := signoff/todiv_core.toml
+BLOCKS  := $(filter-out $(CONFIG),$(wildcard signoff/todiv_*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: sim test pytest signoff sweep coverage crossed noise figures dual-figures curves lock layout extract layout-png model model-corners codes clean
@@ -23,39 +23,69 @@ test: pytest signoff
 pytest: model
 	$(PYTHON) -m pytest -q
 
-# Both configurations run even when the first one fails.
+# Every configuration runs even when another one fails. The drawn blocks'
+# own configurations are short, so they run beside the whole IP's, each
+# into a log of its own that is printed after it.
+SIGNOFF_LOGS := build/signoff-logs
+
 signoff: extract model
+	rm -rf $(SIGNOFF_LOGS)
+	mkdir -p $(SIGNOFF_LOGS)
 	status=0; \
-	for config in $(CORE) $(CONFIG); do \
-	  $(SIGNOFF) run $$config || status=1; \
+	for config in $(BLOCKS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+	    echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
+	done; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait; \
+	for config in $(BLOCKS); do \
+	  name=$$(basename $$config .toml); \
+	  echo; echo "== signoff run $$config"; \
+	  cat $(SIGNOFF_LOGS)/$$name.log; \
+	  test "$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null)" = 0 || \
+	    { echo "signoff: $$config did not end with exit 0" >&2; status=1; }; \
 	done; \
 	exit $$status
 
 # ----------------------------------------------------------------------------
-# Drawn core
+# Drawn blocks
 # ----------------------------------------------------------------------------
-# Magic runs in a fresh folder, because it loads a stale .mag of a cell's name
-# in place of the cell that the script draws.
+# Every layout/todiv_BLOCK.tcl draws one block. Magic runs in a fresh folder
+# for each, because it loads a stale .mag of a cell's name in place of the
+# cell that the script draws.
+DRAWN := $(patsubst layout/%.tcl,%,$(filter-out layout/extract.tcl,$(wildcard layout/todiv_*.tcl)))
+
 layout:
 	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set" >&2; exit 1; }
-	rm -rf build/layout/magic
-	mkdir -p build/layout/magic
-	cd build/layout/magic && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
-	  ../../../layout/todiv_core.tcl </dev/null
-	mv build/layout/magic/todiv_core.gds build/layout/todiv_core.gds
+	@test -n "$(DRAWN)" || { echo "layout: no layout/todiv_*.tcl" >&2; exit 1; }
+	mkdir -p build/layout
+	for cell in $(DRAWN); do \
+	  rm -rf build/layout/magic-$$cell build/layout/$$cell.gds; \
+	  mkdir -p build/layout/magic-$$cell; \
+	  ( cd build/layout/magic-$$cell && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+	      ../../../layout/$$cell.tcl </dev/null ) || exit 1; \
+	  test -s build/layout/magic-$$cell/$$cell.gds || \
+	    { echo "layout: $$cell.tcl wrote no $$cell.gds" >&2; exit 1; }; \
+	  mv build/layout/magic-$$cell/$$cell.gds build/layout/$$cell.gds; \
+	done
 
-# The whole-IP configuration simulates this netlist of the drawn core.
+# The whole-IP configuration simulates these netlists of the drawn blocks.
 extract: layout
-	rm -rf build/extract
 	mkdir -p build/extract
-	cd build/extract && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
-	  ../../layout/extract.tcl </dev/null
-	@test -s build/extract/todiv_core.spice || \
-	  { echo "extract: Magic wrote no netlist" >&2; exit 1; }
+	for cell in $(DRAWN); do \
+	  rm -f build/extract/$$cell.*; \
+	  ( cd build/extract && CELL=$$cell $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+	      ../../layout/extract.tcl </dev/null ) || exit 1; \
+	  test -s build/extract/$$cell.spice || \
+	    { echo "extract: Magic wrote no netlist of $$cell" >&2; exit 1; }; \
+	done
 
 layout-png: layout
-	$(KLAYOUT) -zz -r layout/picture.py \
-	  -rd gds=build/layout/todiv_core.gds -rd png=doc/todiv_core_layout.png
+	for cell in $(DRAWN); do \
+	  $(KLAYOUT) -zz -r layout/picture.py \
+	    -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Real-number model

@@ -24,14 +24,17 @@ class Loop:
     name: str
     device: str
     net: str
+    output: str
 
 
 # Each loop is broken at the gate of its output device, between the gate
-# (the loop's input side) and the net that drives it.
+# (the loop's input side) and the net that drives it. An extraction names
+# its devices anew, so there the device is the one whose gate is on the
+# loop's net and whose drain or source is on its output.
 LOOPS = (
-    Loop("vck",  "XMckout",  "clockgate"),
-    Loop("vbin", "XMbinout", "bingate"),
-    Loop("vbn",  "XMtail",   "vbn"),
+    Loop("vck",  "XMckout",  "clockgate", "vck"),
+    Loop("vbin", "XMbinout", "bingate",   "vbin"),
+    Loop("vbn",  "XMtail",   "vbn",       "tailreplica"),
 )
 
 
@@ -49,7 +52,13 @@ def probed_bias(body, case, source):
     # instance: name drain gate source bulk model
     found = [k for k, line in enumerate(lines) if line.split()[0].lower() == case.device.lower()]
     if not found:
-        raise MeasureError(f"{source}: device {case.device} of the {case.name} loop not found in {BIAS}")
+        found = [k for k, line in enumerate(lines[1:-1], 1)
+                 if len(line.split()) >= 6 and line.split()[0].lower().startswith("x")
+                 and line.split()[2].lower() == case.net
+                 and case.output in (line.split()[1].lower(), line.split()[3].lower())]
+    if not found:
+        raise MeasureError(f"{source}: device {case.device} of the {case.name} loop not found in {BIAS}, "
+                           f"nor a device with its gate on {case.net} and its drain on {case.output}")
     if len(found) > 1:
         raise MeasureError(f"{source}: device {case.device} appears {len(found)} times in {BIAS}")
     fields = lines[found[0]].split()

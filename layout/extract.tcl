@@ -1,7 +1,8 @@
 # ============================================================================
-# extract.tcl          Flat extraction of the core with parallel fingers merged
+# extract.tcl          Flat extraction of a block with parallel fingers merged
 # ============================================================================
-# Run by `make extract` in build/extract. The netlist carries the same
+# Run by `make extract` in build/extract, with the block's cell name in the
+# environment as CELL. The netlist carries the same
 # capacitance as signoff's own extraction, but each device's parallel fingers
 # are merged into one instance of nf fingers, which keeps the whole-IP
 # transients as fast as on the schematic.
@@ -10,15 +11,18 @@ crashbackups stop
 drc off
 
 if {[catch {
+    if {![info exists ::env(CELL)] || $::env(CELL) eq ""} { error "give the cell name as CELL" }
+    set cell $::env(CELL)
+
     # flat copy under the cell's own name
-    gds read ../layout/todiv_core.gds
-    if {[cellname list exists todiv_core] eq 0} { error "todiv_core is not in the GDS" }
-    load todiv_core
-    flatten todiv_core_flat
-    load todiv_core_flat
-    cellname delete todiv_core
-    cellname rename todiv_core_flat todiv_core
-    load todiv_core
+    gds read ../layout/$cell.gds
+    if {[cellname list exists $cell] eq 0} { error "$cell is not in the GDS" }
+    load $cell
+    flatten ${cell}_flat
+    load ${cell}_flat
+    cellname delete $cell
+    cellname rename ${cell}_flat $cell
+    load $cell
     select top cell
 
     # capacitance only, every coupling kept
@@ -33,14 +37,14 @@ if {[catch {
     ext2spice subcircuit top on
     ext2spice cthresh 0
     ext2spice merge aggressive
-    ext2spice -o todiv_core.spice
+    ext2spice -o $cell.spice
 
     # fingers as nf
     # A device written with M takes one mismatch draw for all its copies,
     # which would overstate mismatch by the square root of the finger count.
     # Each merged device is rewritten as the schematic writes it, with its
     # total width and areas over nf fingers.
-    set file [open todiv_core.spice]
+    set file [open $cell.spice]
     set lines [split [read $file] "\n"]
     close $file
     set out {}
@@ -58,7 +62,7 @@ if {[catch {
         }
         lappend out "$head [join $fields] nf=$copies"
     }
-    set file [open todiv_core.spice w]
+    set file [open $cell.spice w]
     puts -nonewline $file [join $out "\n"]
     close $file
 } problem]} {

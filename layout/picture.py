@@ -1,9 +1,10 @@
 # ============================================================================
-# picture.py          Layout picture of the drawn core
+# picture.py          Layout picture of a drawn block
 # ============================================================================
-# doc/todiv_core_layout.png is generated from the GDS by this script, through
+# Each doc/CELL_layout.png is generated from the block's GDS by this script,
+# through
 #   klayout -zz -r layout/picture.py -rd gds=GDS -rd png=PNG
-# (make layout-png). Block names are written on a layer of the view only.
+# (make layout-png). Part names are written on a layer of the view only.
 import os
 import sys
 
@@ -26,14 +27,25 @@ LAYERS = [
 ]
 NOTES = (1000, 0)
 
-# Block names at their places, in microns of the core
-BLOCKS = [
-    ("latch 1", 9.2, 16.6), ("latch 2", 27.2, 16.6),
-    ("latch 4", 8.8, -16.6), ("latch 3", 26.8, -16.6),
-    ("clock pair A", 27.5, 4.96), ("clock pair B", 8.5, -4.96),
-    ("tails  A B over B A", 18.0, 0.0),
-]
-SIZE = (900, 1000)
+# Part names at their places, in microns of each cell
+PARTS = {
+    "todiv_core": [
+        ("latch 1", 9.2, 16.6), ("latch 2", 27.2, 16.6),
+        ("latch 4", 8.8, -16.6), ("latch 3", 26.8, -16.6),
+        ("clock pair A", 27.5, 4.96), ("clock pair B", 8.5, -4.96),
+        ("tails  A B over B A", 18.0, 0.0),
+    ],
+    "todiv_bias": [
+        ("iref array", 33.5, 25.0), ("cut switches, power-down", 20.4, 27.5),
+        ("PMOS mirror", 35.0, 32.4), ("kick capacitor", 41.3, 13.0),
+        ("vbn diode", 26.0, 17.5), ("drivers", 31.6, 40.2),
+    ],
+    "todiv_outbuf": [
+        ("loads", 6.0, 22.0), ("input pair A BB A", 6.0, 8.5),
+        ("tail 2 x 14", 6.0, 3.3),
+    ],
+}
+LONG_SIDE = 1000   # pixels
 
 
 def fail(text):
@@ -62,13 +74,15 @@ view.set_config("text-font", "2")
 index = view.load_layout(gds, True)
 layout = view.cellview(index).layout()
 top = layout.top_cell()
-if top is None or top.name != "todiv_core":
-    fail(f"{gds}: top cell is not todiv_core")
+if top is None or top.name not in PARTS:
+    fail(f"{gds}: top cell is not one of {', '.join(sorted(PARTS))}")
 
+box = top.dbbox()
+scale = max(box.width(), box.height())
 notes = layout.layer(*NOTES)
-for text, x, y in BLOCKS:
+for text, x, y in PARTS[top.name]:
     note = pya.DText(text, pya.DTrans(pya.DVector(x, y)))
-    note.size = 1.2
+    note.size = scale / 40
     note.halign = pya.HAlign.HAlignCenter
     note.valign = pya.VAlign.VAlignCenter
     top.shapes(notes).insert(note)
@@ -95,5 +109,6 @@ while not entry.at_end():
     entry.next()
 
 view.zoom_fit()
-view.save_image(png, *SIZE)
+size = (round(LONG_SIDE * box.width() / scale), round(LONG_SIDE * box.height() / scale))
+view.save_image(png, *size)
 print(f"wrote {png}")

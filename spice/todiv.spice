@@ -15,9 +15,9 @@ Xoutq ringqp ringqn outqp outqn vbn vdd vss                       todiv_outbuf
 Xdual outip outin outqp outqn mc den pd vbn outdp outdn vdd vss     todiv_dual
 
 * wire load estimates
-* Ideal capacitors for the routes between blocks, at about 0.2 fF/um. The
-* core is drawn (42 um by 46 um), and its own wiring comes from its
-* extraction, so these stand only for the routes outside it.
+* Ideal capacitors for the routes between blocks, at about 0.2 fF/um. Every
+* block is drawn, and each one's own wiring comes from its extraction, so
+* these stand only for the routes between them.
 Cwckp  ckp    vss 4f    $ estimate, 20 um from the input buffer to the core edge
 Cwckn  ckn    vss 4f    $ estimate, as ckp
 Cwrip  ringip vss 4f    $ estimate, 20 um from the core edge to the I buffer

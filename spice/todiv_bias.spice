@@ -59,11 +59,11 @@ XMckoff      vck           pd            vss           vss           sky130_fd_p
 * vbin follower
 * ----------------------------------------------------------------------------
 * At 25 uA XMbin sits in triode at ff, 85 C and vbin creeps for 10 ns after
-* wake. 100 uA lowers bingate enough to avoid it.
-XMbin        bingate       shiftlow      vbin          vbin          sky130_fd_pr__pfet_01v8    w=64  l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ XMshift density at 100 uA
+* wake. 50 uA lowers bingate enough to avoid it.
+XMbin        bingate       shiftlow      vbin          vbin          sky130_fd_pr__pfet_01v8    w=64  l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ low Vsg, out of triode at ff, 85 C
 XMbinout     vbin          bingate       binsupply     vdd           sky130_fd_pr__pfet_01v8    w=32  l=0.5  nf=8  ad=4.64 as=5.8   pd=34.32 ps=42.9  $ 0.5 mA peak at ss on wake
 XMbinon      binsupply     pd            vdd           vdd           sky130_fd_pr__pfet_01v8    w=48  l=0.25 nf=12 ad=6.96 as=8.12  pd=51.48 ps=60.06 $ under 0.1 V drop on wake
-XMbinsink    bingate       iref          vss           vss           sky130_fd_pr__nfet_01v8    w=8   l=1    nf=2  ad=1.16 as=2.32  pd=8.58  ps=17.16 $ 100 uA from iref
+XMbinsink    bingate       iref          vss           vss           sky130_fd_pr__nfet_01v8    w=4   l=1          ad=1.16 as=1.16  pd=8.58  ps=8.58  $ 50 uA from iref
 XMbinoff     vbin          pd            vss           vss           sky130_fd_pr__nfet_01v8    w=8   l=0.15 nf=2  ad=1.16 as=2.32  pd=8.58  ps=17.16 $ drains the input caps in 4 ns
 
 * ----------------------------------------------------------------------------

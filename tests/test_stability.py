@@ -28,7 +28,7 @@ XMtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 .ends
 """
 
-VCK = stability.Loop("vck", "XMckout", "clockgate")
+VCK = stability.Loop("vck", "XMckout", "clockgate", "vck")
 
 
 def bias():
@@ -49,7 +49,7 @@ def test_probe_takes_the_gate_and_nothing_else():
 
 
 def test_copy_stays_inside_its_own_subcircuit():
-    _, lines = stability.probed_bias(bias(), stability.Loop("vbn", "XMtail", "vbn"), "cells")
+    _, lines = stability.probed_bias(bias(), stability.Loop("vbn", "XMtail", "vbn", "tailreplica"), "cells")
     assert "XMtail tailreplica loopgate vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15" in lines
     assert not any("todiv_core" in line for line in lines)
 
@@ -64,12 +64,25 @@ def test_top_places_the_probed_copy():
 
 def test_missing_device_fails():
     with pytest.raises(MeasureError, match="XMnone"):
-        stability.probed_bias(bias(), stability.Loop("vck", "XMnone", "clockgate"), "cells")
+        stability.probed_bias(bias(), stability.Loop("vck", "XMnone", "clockgate", "nowhere"), "cells")
+
+
+def test_extracted_device_is_found_by_its_nets():
+    body = [line.replace("XMckout", "X7") for line in bias()]
+    _, lines = stability.probed_bias(body, VCK, "extracted")
+    assert any(line.startswith("X7 vck loopgate clocksupply vdd") for line in lines)
+
+
+def test_two_extracted_devices_on_the_loop_fail():
+    body = [line.replace("XMckout", "X7") for line in bias()]
+    body.insert(-1, "X8 clocksupply clockgate vck vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5")
+    with pytest.raises(MeasureError, match="2 times"):
+        stability.probed_bias(body, VCK, "extracted")
 
 
 def test_gate_on_another_net_fails():
     with pytest.raises(MeasureError, match="needs net bingate"):
-        stability.probed_bias(bias(), stability.Loop("vck", "XMckout", "bingate"), "cells")
+        stability.probed_bias(bias(), stability.Loop("vck", "XMckout", "bingate", "vck"), "cells")
 
 
 def test_missing_cell_fails():
