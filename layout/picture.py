@@ -40,6 +40,13 @@ PARTS = {
         ("PMOS mirror", 35.0, 32.4), ("kick capacitor", 41.3, 13.0),
         ("vbn diode", 26.0, 17.5), ("drivers", 31.6, 40.2),
     ],
+    "todiv_inbuf": [
+        ("tail 4 x 22", 34.1, 6.2), ("input pair A B B A", 34.1, 14.3),
+        ("loads", 34.1, 21.0), ("line resistors either side", 34.1, 35.8),
+        ("input capacitor", 12.0, 11.2),
+        ("input capacitor", 56.2, 11.2), ("line capacitor", 19.1, 31.3),
+        ("line capacitor", 49.1, 31.3),
+    ],
     "todiv_outbuf": [
         ("loads", 6.0, 22.0), ("input pair A BB A", 6.0, 8.5),
         ("tail 2 x 14", 6.0, 3.3),
