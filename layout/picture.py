@@ -40,6 +40,11 @@ PARTS = {
         ("PMOS mirror", 35.0, 32.4), ("kick capacitor", 41.3, 13.0),
         ("vbn diode", 26.0, 17.5), ("drivers", 31.6, 40.2),
     ],
+    "todiv_dual": [
+        ("state", 30.0, -10.0), ("look-ahead mux", 85.0, -10.0),
+        ("request", 45.0, 10.0), ("output mux", 85.0, 10.0),
+        ("output buffer", 150.0, 10.0), ("lines on metal 4", 60.0, 0.0),
+    ],
     "todiv_inbuf": [
         ("tail 4 x 22", 34.1, 6.2), ("input pair A B B A", 34.1, 14.3),
         ("loads", 34.1, 21.0), ("line resistors either side", 34.1, 35.8),
@@ -89,7 +94,7 @@ scale = max(box.width(), box.height())
 notes = layout.layer(*NOTES)
 for text, x, y in PARTS[top.name]:
     note = pya.DText(text, pya.DTrans(pya.DVector(x, y)))
-    note.size = scale / 40
+    note.size = min(scale / 40, min(box.width(), box.height()) / 20)
     note.halign = pya.HAlign.HAlignCenter
     note.valign = pya.VAlign.VAlignCenter
     top.shapes(notes).insert(note)
