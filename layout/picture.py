@@ -41,9 +41,10 @@ PARTS = {
         ("vbn diode", 26.0, 17.5), ("drivers", 31.6, 40.2),
     ],
     "todiv_dual": [
-        ("state", 30.0, -10.0), ("look-ahead mux", 85.0, -10.0),
-        ("request", 45.0, 10.0), ("output mux", 85.0, 10.0),
-        ("output buffer", 150.0, 10.0), ("lines on metal 4", 60.0, 0.0),
+        ("state", 42.0, -12.0), ("look-ahead mux", 108.0, -12.0),
+        ("state", 151.0, -12.0), ("request", 48.0, 12.0),
+        ("output mux", 102.0, 12.0), ("output buffer", 164.0, 12.0),
+        ("lines on metal 4", 110.0, 0.0),
     ],
     "todiv_inbuf": [
         ("tail 4 x 22", 34.1, 6.2), ("input pair A B B A", 34.1, 14.3),

@@ -14,8 +14,8 @@
 # columns rise to a bundle of metal 2 tracks in each tile, and metal 3 ties
 # join a bundle track to its channel lane or to vdd.
 #
-# The multiplexer outputs and the state outputs drive 4 to 10 kohm loads, so
-# a femtofarad of wire on them moves an edge by several picoseconds. These
+# The multiplexer outputs and the state outputs drive 2 to 5 kohm loads, so
+# a femtofarad of wire on them moves an edge by a few picoseconds. These
 # eight nets run on metal 4 over the channel, and none lies on the lane next
 # to its complement, because coupling within a differential pair counts
 # twice. The output multiplexer sits between the request latch and the
@@ -389,28 +389,28 @@ proc mux {prefix x map inputs units rl} {
 
 # Clock pair, tail and reset sink of every latch, the clock pair last in a
 # tile left of its clock's source
-proc clocked {prefix units {order first}} {
+proc clocked {prefix units {order first} {wd 2}} {
     if {$order eq "last"} {
         tail ${prefix}Mt $units
         device ${prefix}Mr  n 1 0.15 1 {qp vss} rst
     }
-    device ${prefix}Mct n 2 0.15 1 {trk_s tail} trk
-    device ${prefix}Mch n 2 0.15 1 {hld_s tail} hld
+    device ${prefix}Mct n $wd 0.15 1 {trk_s tail} trk
+    device ${prefix}Mch n $wd 0.15 1 {hld_s tail} hld
     if {$order ne "last"} {
         device ${prefix}Mr  n 1 0.15 1 {qp vss} rst
         tail ${prefix}Mt $units
     }
 }
 
-proc latch {prefix x map units} {
+proc latch {prefix x map units rl wd} {
     begin $x $map {qn qp trk_s hld_s tail}
-    device ${prefix}Mdp n 2 0.15 1 {qn trk_s} dp
-    device ${prefix}Mdn n 2 0.15 1 {qp trk_s} dn
-    device ${prefix}Mhp n 2 0.15 1 {qn hld_s} qp
-    device ${prefix}Mhn n 2 0.15 1 {qp hld_s} qn
-    clocked $prefix $units
-    resistor ${prefix}Rp 1 4.5 qp
-    resistor ${prefix}Rn 3 4.5 qn
+    device ${prefix}Mdp n $wd 0.15 1 {qn trk_s} dp
+    device ${prefix}Mdn n $wd 0.15 1 {qp trk_s} dn
+    device ${prefix}Mhp n $wd 0.15 1 {qn hld_s} qp
+    device ${prefix}Mhn n $wd 0.15 1 {qp hld_s} qn
+    clocked $prefix $units first $wd
+    resistor ${prefix}Rp 1 $rl qp
+    resistor ${prefix}Rn 3 $rl qn
     finish
 }
 
@@ -451,12 +451,12 @@ proc xlatch {prefix x map} {
     finish
 }
 
-proc exclusive {prefix x map} {
+proc exclusive {prefix x map {units 8} {rl 4.5}} {
     begin $x $map {qn qp a1 a0 tail}
     xorpairs $prefix tail
-    tail ${prefix}Mt 8
-    resistor ${prefix}Rp 1 4.5 qp
-    resistor ${prefix}Rn 3 4.5 qn
+    tail ${prefix}Mt $units
+    resistor ${prefix}Rp 1 $rl qp
+    resistor ${prefix}Rn 3 $rl qn
     finish
 }
 
@@ -549,10 +549,10 @@ proc stage {} {
     set ::rail(vss) $rails(0,vss)
     set ::rail(vdd) $rails(0,vdd)
     set x [converter 0]
-    set x [exclusive Xpar $x {ap ap an an bp bp bn bn qp sp qn sn}]
-    set x [exclusive Xu $x {ap ap an an bp rp bn rn qp up qn un}]
+    set x [exclusive Xpar $x {ap ap an an bp bp bn bn qp sp qn sn} 16 1.75]
+    set x [exclusive Xu $x {ap ap an an bp rp bn rn qp up qn un} 16 1.75]
     set x [xlatch Xr $x {ap mcp an mcn bp sp bn sn trk omn hld omp qp rp qn rn}]
-    set x [mux Xout $x {ap ap an an bp bp bn bn qp omp qn omn} {ip in qp qn in ip qn qp} 8 9]
+    set x [mux Xout $x {ap ap an an bp bp bn bn qp omp qn omn} {ip in qp qn in ip qn qp} 16 4]
     set last(0) [output $x]
 
     # lower row, mirrored
@@ -561,10 +561,10 @@ proc stage {} {
     set ::rail(vdd) $rails(1,vdd)
     set x [expr {$pitch / 2.0}]
     set x [mlatch Xma $x {x1p ap x1n an x0p up x0n un sp sp sn sn trk lan hld lap qp map qn man}]
-    set x [latch Xsa $x {dp map dn man trk lap hld lan qp ap qn an} 16]
+    set x [latch Xsa $x {dp map dn man trk lap hld lan qp ap qn an} 32 1.75 4]
     set x [mlatch Xmb $x {x1p up x1n un x0p bp x0n bn sp sp sn sn trk lan hld lap qp mbp qn mbn}]
-    set x [mux Xla $x {ap ap an an bp bp bn bn qp lap qn lan} {qp qn in ip qn qp ip in} 16 3.5]
-    set x [latch Xsb $x {dp mbp dn mbn trk lap hld lan qp bp qn bn} 16]
+    set x [mux Xla $x {ap ap an an bp bp bn bn qp lap qn lan} {qp qn in ip qn qp ip in} 32 1.25]
+    set x [latch Xsb $x {dp mbp dn mbn trk lap hld lan qp bp qn bn} 32 1.75 4]
     set last(1) [control $x]
     set ::flip 0
 

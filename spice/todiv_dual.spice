@@ -8,15 +8,15 @@
 * ----------------------------------------------------------------------------
 * D latch, transparent while trk is above hld, reset to 0
 * ----------------------------------------------------------------------------
-.subckt todiv_dual_latch dp dn trk hld qp qn rst vbt vdd vss units=8 rl=4.5
+.subckt todiv_dual_latch dp dn trk hld qp qn rst vbt vdd vss units=8 rl=4.5 wd=2
 XRp  vdd qp vss   sky130_fd_pr__res_high_po_0p35 l={rl}                                           $ 5.4 kohm at l=4.5, 0.4 V on 8 units
 XRn  vdd qn vss   sky130_fd_pr__res_high_po_0p35 l={rl}                                           $ as XRp
-XMdp qn  dp  trk_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ full switching on 0.5 V
-XMdn qp  dn  trk_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ as XMdp
-XMhp qn  qp  hld_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ loop gain above 2 in hold
-XMhn qp  qn  hld_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ as XMhp
-XMct trk_s trk tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ triode switch, 60 mV at the tail current
-XMch hld_s hld tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ as XMct
+XMdp qn  dp  trk_s vss sky130_fd_pr__nfet_01v8 w={wd} l=0.15 ad={wd*0.29} as={wd*0.29} pd={2*wd+0.58} ps={2*wd+0.58}       $ full switching on 0.5 V
+XMdn qp  dn  trk_s vss sky130_fd_pr__nfet_01v8 w={wd} l=0.15 ad={wd*0.29} as={wd*0.29} pd={2*wd+0.58} ps={2*wd+0.58}       $ as XMdp
+XMhp qn  qp  hld_s vss sky130_fd_pr__nfet_01v8 w={wd} l=0.15 ad={wd*0.29} as={wd*0.29} pd={2*wd+0.58} ps={2*wd+0.58}       $ loop gain above 2 in hold
+XMhn qp  qn  hld_s vss sky130_fd_pr__nfet_01v8 w={wd} l=0.15 ad={wd*0.29} as={wd*0.29} pd={2*wd+0.58} ps={2*wd+0.58}       $ as XMhp
+XMct trk_s trk tail vss sky130_fd_pr__nfet_01v8 w={wd} l=0.15 ad={wd*0.29} as={wd*0.29} pd={2*wd+0.58} ps={2*wd+0.58}      $ triode switch, 60 mV at the tail current
+XMch hld_s hld tail vss sky130_fd_pr__nfet_01v8 w={wd} l=0.15 ad={wd*0.29} as={wd*0.29} pd={2*wd+0.58} ps={2*wd+0.58}      $ as XMct
 XMt  tail vbt vss vss sky130_fd_pr__nfet_01v8 w={units} l=0.5 nf={units} ad={units*0.145} as={units*0.145+0.29} pd={units*1.29} ps={units*1.29+2.58}  $ 1 um units of about 7.5 uA, long against DIBL
 XMr  qp  rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ reset sink, several tail currents
 .ends todiv_dual_latch
@@ -148,21 +148,21 @@ XMmn   mcp  mcb  mtail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 XMmt   mtail vbd vss  vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ 4 units, mc changes once a period
 
 * phase multiplexers, P0 = I, P1 = Q, P2 = -I, P3 = -Q
-Xout ip in qp qn in ip qn qp ap an bp bn omp omn vbd vdd vss todiv_dual_mux4 units=8 rl=9 wd=4
-Xla  qp qn in ip qn qp ip in ap an bp bn lap lan vbd vdd vss todiv_dual_mux4 units=16 rl=3.5 wd=4
+Xout ip in qp qn in ip qn qp ap an bp bn omp omn vbd vdd vss todiv_dual_mux4 units=16 rl=4 wd=4    $ 4.9 kohm, so omp/omn settle within a period
+Xla  qp qn in ip qn qp ip in ap an bp bn lap lan vbd vdd vss todiv_dual_mux4 units=32 rl=1.25 wd=4  $ 2.2 kohm against the clock lines' wiring
 
 * request, mc xor parity, sampled while the output is low
-Xpar ap an bp bn sp sn vbd vdd vss todiv_dual_xor
+Xpar ap an bp bn sp sn vbd vdd vss todiv_dual_xor units=16 rl=1.75  $ 2.7 kohm, clear path
 Xr   mcp mcn sp sn omn omp rp rn rst vbd vdd vss todiv_dual_xlatch
-Xu   ap an rp rn up un vbd vdd vss todiv_dual_xor
+Xu   ap an rp rn up un vbd vdd vss todiv_dual_xor units=16 rl=1.75  $ as Xpar
 
 * state, two-bit Gray count clocked by the look-ahead phase
 * An advance is armed while r differs from the parity, and the move itself
 * flips the parity, so the early edge of the next phase finds it cleared.
 Xma  ap an up un sp sn lan lap map man rst vbd vdd vss todiv_dual_mlatch
-Xsa  map man lap lan ap an rst vbd vdd vss todiv_dual_latch units=16 rl=4.5
+Xsa  map man lap lan ap an rst vbd vdd vss todiv_dual_latch units=32 rl=1.75 wd=4  $ 2.7 kohm against the select lines' wiring, wd keeps the pairs' current density
 Xmb  up un bp bn sp sn lan lap mbp mbn rst vbd vdd vss todiv_dual_mlatch
-Xsb  mbp mbn lap lan bp bn rst vbd vdd vss todiv_dual_latch units=16 rl=4.5
+Xsb  mbp mbn lap lan bp bn rst vbd vdd vss todiv_dual_latch units=32 rl=1.75 wd=4  $ as Xsa
 
 * output buffer
 * The next stage's input is AC-coupled, so its baseline follows the duty
