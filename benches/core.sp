@@ -29,8 +29,8 @@ Rb0 b0src band0 1k
 Xbias iref pd band2 band1 band0 vbn vck vbin bk2 bk1 bk0 vdd 0 todiv_bias
 
 * clock, antiphase trapezoids behind 50 ohm
-* vclk_pp puts about 0.6 V p-p on each clock line, which the input buffer
-* gives at tt from a 400 mV p-p VCO signal.
+* vclk_pp puts about 0.6 V p-p on each clock line. The drawn input buffer
+* gives about 0.5 V p-p at tt and 2.6 GHz from a 400 mV p-p VCO signal.
 Vclkp clkp 0 pulse(0 {vclk_pp} 0 50p 50p {0.5/fin - 50p} {1/fin})
 Vclkn clkn 0 pulse({vclk_pp} 0 0 50p 50p {0.5/fin - 50p} {1/fin})
 Rclkp clkp drivep 50
@@ -39,8 +39,8 @@ Rclkn clkn driven 50
 * clock lines, as in todiv_inbuf
 XCckp drivep ckp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XCckn driven ckn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XRbp  ckp vck 0  sky130_fd_pr__res_high_po w=1 l=5
-XRbn  ckn vck 0  sky130_fd_pr__res_high_po w=1 l=5
+XRbp  ckp vck 0  sky130_fd_pr__res_high_po w=1 l=12
+XRbn  ckn vck 0  sky130_fd_pr__res_high_po w=1 l=12
 
 * device under test
 Xcore ckp ckn vbn bk2 bk1 bk0 ip in qp qn vdd 0 todiv_core
