@@ -12,11 +12,11 @@ Todiv, divide-by-4 quadrature prescaler for 2.4 GHz, with a divide-by-4/5 output
 Todiv divides the 2.3 to 2.6 GHz differential output of a VCO by four into
 quadrature CML outputs, I and Q, for the synthesizer of a low-power radio on
 SKY130 (sky130A). It runs from one 1.62 to 1.98 V supply over -40 to 85 C,
-draws 6.4 mW at 2.45 GHz, and divides correctly within 11.3 ns of power-down
+draws 4.9 mW at 2.45 GHz, and divides correctly within 14.0 ns of power-down
 release, so the synthesizer can be power cycled packet by packet. A
 divide-by-4/5 stage behind the I and Q outputs gives a third output, outd,
 for the pulse-swallow counter of an integer-N synthesizer, and raises the
-power to 9.40 mW while den enables it (section 6).
+power to 8.92 mW while den enables it (section 6).
 
 The core is a ring of four dynamic CML latches with one inversion. Each latch
 is a differential pair with no cross-coupled pair, so it has one dominant
@@ -39,9 +39,8 @@ transistor level, clocked by the ring's own phases, so no standard-cell
 logic, logic bench, reset test in Icarus, OpenROAD flow or logic fault
 applies.
 
-The block diagram below shows the five blocks. The core is drawn (section
-13), and the input buffer, the output buffers, the bias block and the
-divide-by-4/5 stage are schematics.
+The block diagram below shows the five blocks, each of them drawn (section
+13).
 
 ::
 
@@ -114,42 +113,43 @@ Corners                  tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.6
 
 The table below gives every row of the specification with its limit, its
 worst figure and the corner of that figure. Every transistor figure
-simulates the drawn core from its extraction, with the buffers, the bias
-and the divide-by-4/5 stage on their schematics and the routes between
+simulates every block (input buffer, core, both output buffers, bias block
+and divide-by-4/5 stage) from its extraction, with only the routes between
 blocks as estimated wire loads. The rows of the divide-by-4 mode are judged
 with the stage present and den low. The model figure compares the
 real-number model with those transistors. Every figure comes from the whole
-sign-off run of ``.ci/run`` on a fresh clone of commit 16e9274, called the
+sign-off run of ``.ci/run`` on a fresh clone of commit 65ea9e4, called the
 CI run below.
 
 ==========================  ====================  ========================  ====================  ============================
 Parameter                   Limit                 Worst figure              Where                 Source
 ==========================  ====================  ========================  ====================  ============================
-Division ratio, typical     3.99 to 4.01          4.0000                    tt, code 4, 2.45 GHz  extracted core
-Output swing, every corner  at least 300 mV       664 mV                    ss_cold, code 6       extracted core
-Wake from pd release        at most 30 ns         11.3 ns                   ss_hot, code 7        extracted core
-Locking range, code 4       at least 25%          84.2% (1.41 to 3.46 GHz)  tt                    extracted core
-Quadrature error            within 4 deg          -3.29 / +2.42 deg         tt, 30 samples        extracted core
-Supply pushing, code 4      at most 12% / 100 mV  4.38%                     tt, 1.7 to 1.9 V      extracted core
-Power, 2.45 GHz             at most 10 mW         6.44 mW                   tt                    extracted core
-Power-down current          at most 2 uA          0.0045 uA                 ff_hot                extracted core
-Bias loop phase margin      at least 45 deg       60.8 deg                  ss_hot, vck loop      extracted core
-Model locking edges         within 5%             4.76% (error)             tt, code 4            model against extracted core
-4/5 ratio, mc high          4.99 to 5.01          5.0000                    tt, code 4, 2.45 GHz  extracted core
-Power, 4/5 mode, 2.45 GHz   at most 10 mW         9.40 mW                   tt                    extracted core
-outd swing, every corner    at least 300 mV       437 mV                    ss_cold, code 6       extracted core
-Swing, 200 mV input         at least 300 mV       654 mV                    ss_cold, 200 mV p-p   extracted core (stretch)
+Division ratio, typical     3.99 to 4.01          4.0000                    tt, code 4, 2.45 GHz  extracted blocks
+Output swing, every corner  at least 300 mV       650 mV                    ss_cold, code 7       extracted blocks
+Wake from pd release        at most 30 ns         14.0 ns                   ss_hot, code 7        extracted blocks
+Locking range, code 4       at least 25%          89.4% (1.35 to 3.53 GHz)  tt                    extracted blocks
+Quadrature error            within 4 deg          -2.84 / +3.32 deg         tt, 30 samples        extracted blocks
+Supply pushing, code 4      at most 12% / 100 mV  4.40%                     tt, 1.7 to 1.9 V      extracted blocks
+Power, 2.45 GHz             at most 10 mW         4.92 mW                   tt                    extracted blocks
+Power-down current          at most 2 uA          0.0048 uA                 ff_hot                extracted blocks
+Bias loop phase margin      at least 45 deg       70.0 deg                  ss_cold               extracted blocks
+Model locking edges         within 5%             6.54% (error)             tt, code 4            model against extracted blocks
+4/5 ratio, mc high          4.99 to 5.01          5.0001                    tt, code 4, 2.45 GHz  extracted blocks
+Power, 4/5 mode, 2.45 GHz   at most 10 mW         8.92 mW                   tt                    extracted blocks
+outd swing, every corner    at least 300 mV       420 mV                    ss_cold, code 7       extracted blocks
+Swing, 200 mV input         at least 300 mV       628 mV                    ss_cold, 200 mV p-p   extracted blocks (stretch)
 ==========================  ====================  ========================  ====================  ============================
 
 The quadrature error is the mean minus and plus three sigma. The locking
 range was found to 3.0% of its centre. The model bench found the
-transistors' code-4 edges at 1.382 and 3.458 GHz against the model's 1.440
-and 3.293 GHz, so the edges agree within 5% with the stage present. The
-locked limits mark model_agreement out of reach with its records, and
-signoff reads each of those records as a file name, finds no such file and
-reports the row as an error, so it stands in signoff/pending (section 11).
-outd's swing is the smallest over every judged period of the modulus
-bench, which fails a run where any period differs from its command.
+transistors' code-4 edges at 1.330 and 3.529 GHz against the model's 1.391
+and 3.298 GHz. The locked limits mark model_agreement out of reach with its
+records, and signoff reads each of those records as a file name, finds no
+such file and reports the row as an error, so it stands in signoff/pending
+(section 11). outd's swing is the smallest over every judged period of the
+modulus bench, which fails a run where any period differs from its command.
+The band bench chose code 4 at tt, 7 at ss_cold and ss_hot and 2 at ff_cold
+and ff_hot.
 
 5. Band codes
 =============
@@ -160,7 +160,11 @@ code whose quiet free-running frequency is nearest 925 MHz and checks it at
 latches, while under the clock the reading latch takes all of it and runs
 slower, so a code that free-runs near 925 MHz locks around 2.45 GHz. The
 table below gives the quiet frequency of every code in MHz, on the extracted
-core, from the model bench runs of ``make model-corners`` at commit 9a263f6.
+core with the other blocks on their schematics, from the model bench runs of
+``make model-corners`` at commit 9a263f6, before the power cut and the
+drawing of the other blocks. It was not run again. In the CI run, with
+every block extracted, each chosen code free-ran 4.5 to 4.8% below its
+figure here.
 
 ====  ====  =======  ======  =======  ======
 Code  tt    ss_cold  ss_hot  ff_cold  ff_hot
@@ -180,11 +184,11 @@ The band search of the CI run chose the codes below.
 =======  ====  ======================
 Corner   Code  Quiet frequency (MHz)
 =======  ====  ======================
-tt       3     900
-ss_cold  6     922
-ss_hot   7     937
-ff_cold  1     921
-ff_hot   2     928
+tt       4     926
+ss_cold  7     926
+ss_hot   7     895
+ff_cold  2     973
+ff_hot   2     886
 =======  ====  ======================
 
 5.1. Choosing the code in the SoC
@@ -232,6 +236,12 @@ reference.
 5. Start the VCO and lock the synthesizer at both ends of the band. If
    either end fails, take the next nearest code, which lies on the other
    side of 925 MHz.
+
+The figures below come from ``make codes`` at commit 2f235cd, before the
+power cut and the drawing of the other blocks, and were not run again. In
+the CI run the band bench picked code 4 at tt, 7 at ss_cold, 7 at ss_hot
+(6 with 200 mV) and 2 at both ff corners, and each divided all three
+inputs.
 
 The quiet sweep of the bench counted code 0 from 13 ns after pd release and
 every other code from 3 ns after its step, so the waits above leave margin.
@@ -362,83 +372,101 @@ with targets of 0.5 T and 0.8 T at ss_cold and 2.60 GHz.
 =======  ====  ==========  ========  =========  ==================
 Corner   Code  outd swing  Move (T)  Clear (T)  Reset after tails
 =======  ====  ==========  ========  =========  ==================
-tt       3     558 mV      0.463     0.608      5.9 ns
-ss_cold  6     437 mV      0.518     0.700      8.0 ns
-ss_hot   7     526 mV      0.561     0.764      7.8 ns
-ff_cold  1     601 mV      0.366     0.481      4.2 ns
-ff_hot   2     653 mV      0.416     0.538      5.4 ns
+tt       4     555 mV      0.692     0.917      6.2 ns
+ss_cold  7     420 mV      0.744     0.993      9.2 ns
+ss_hot   7     524 mV      0.846     0.995      8.3 ns
+ff_cold  2     592 mV      0.531     0.745      4.2 ns
+ff_hot   2     646 mV      0.609     0.820      5.2 ns
 =======  ====  ==========  ========  =========  ==================
 
+The drawn stage moves later than its schematic, which read 0.518 T at
+ss_cold before it was drawn, because its multiplexer outputs and select
+lines carry 15 to 30 fF of wiring each. The move misses 0.7 T at ss_cold
+and ss_hot, and the clear sits at 0.99 T there, yet every judged period
+of every run is right. The register's setup was not measured, so the clear
+is not judged against its limit. Both stand in signoff/pending (design
+notes, section 23.2).
+
 With mc held high at tt and 2.45 GHz the dual bench read a ratio of
-5.0000, a move of 0.433 T and a clear of 0.584 T (CI run). Over the 30
-mismatch samples at tt the worst period of each run differed from 5T by
-14.9 ps on average, with a sigma of 6.6 ps and a worst of 26.7 ps (dual
-bench, ``make dual-figures`` at commit 75868a9). That misses the budget of
-3 ps at three sigma for the difference between two phase paths, and 23 of
-the 30 runs held a period outside the judge's 0.5% of the period
-(10.2 ps), so a part's stretched periods can be off by up to about 1.3% of
-5T. No locked row judges mismatch in this mode. With the stage on, the
-quadrature error of I and Q over the same samples read -3.34 / +2.46 deg,
-against -3.29 / +2.42 deg with den low in the CI run.
+5.0001, a worst period error of 1.7 ps, a move of 0.646 T and a clear of
+0.872 T (CI run). Over the 30 mismatch samples at tt, with the stage on
+its schematic before the power cut, the worst period of each run differed
+from 5T by 14.9 ps on average, with a sigma of 6.6 ps and a worst of
+26.7 ps (dual bench, ``make dual-figures`` at commit 75868a9). That misses
+the budget of 3 ps at three sigma for the difference between two phase
+paths, and 23 of the 30 runs held a period outside the judge's 0.5% of the
+period (10.2 ps), so a part's stretched periods can be off by up to about
+1.3% of 5T. No locked row judges mismatch in this mode, and the drawn
+stage was not run over the samples. With the stage on, the quadrature
+error of I and Q over the same samples read -3.34 / +2.46 deg, against
+-3.29 / +2.42 deg with den low in the CI run of the time (16e9274).
 
 6.5. Power
 ----------
 
 The table below gives the supply power at tt with a 2.45 GHz input on code
 4 in each mode, from the CI run (typical and dual benches). The stage's
-share is the difference, and its output buffer takes 0.6 mA of it, because
-the next stage's AC-coupled input moves its baseline with the duty cycle of
+share is the difference. Its output buffer takes 0.6 mA of it, because the
+next stage's AC-coupled input moves its baseline with the duty cycle of
 outd, and a 0.46 kohm load keeps the periods within 0.3% of their commands
-(section 6.4).
+(section 6.4). Its move path takes about 1 mW more than before it was
+drawn, to carry its wiring (section 6.4).
 
 =====================================  ========
 Mode                                   Power
 =====================================  ========
-Divide-by-4 (den low)                  6.44 mW
-Divide-by-4/5 (den high, mc high)      9.40 mW
-Divide-by-4/5 stage                    2.96 mW
+Divide-by-4 (den low)                  4.92 mW
+Divide-by-4/5 (den high, mc high)      8.92 mW
+Divide-by-4/5 stage                    4.00 mW
 =====================================  ========
 
 7. Power
 ========
 
 The table below gives the power of each block at tt with a 2.45 GHz input
-on code 4, from the blockpower bench (``make figures`` at commit d558dbb),
-which runs the typical deck with one supply per block. The input buffer
-takes the largest share, because its 1.5 mA tail sets the gain that the
-clock lines of both pairs need at 2.6 GHz.
+on code 4 in the divide-by-4 mode, from the blockpower bench, which runs
+the typical deck with one supply per block on the extracted blocks
+(``signoff sim signoff/todiv.toml blockpower --corner tt`` at commit
+0422df6, the CI run's blocks). The input buffer's tail was cut from 1.5 to
+0.75 mA and the vbin follower's sink from 100 to 50 uA, which took the IP
+from 6.44 to 4.92 mW (design notes, section 23). With den low the stage
+draws leakage only.
 
-=================  ========
-Block              Power
-=================  ========
-todiv_bias         0.706 mW
-todiv_inbuf        2.640 mW
-todiv_core         1.764 mW
-todiv_outbuf, I    0.664 mW
-todiv_outbuf, Q    0.664 mW
-Total              6.438 mW
-=================  ========
+=================  ========  ===============
+Block              Power     Before the cut
+=================  ========  ===============
+todiv_bias         0.611 mW  0.706 mW
+todiv_inbuf        1.274 mW  2.640 mW
+todiv_core         1.713 mW  1.764 mW
+todiv_outbuf, I    0.663 mW  0.664 mW
+todiv_outbuf, Q    0.662 mW  0.664 mW
+todiv_dual         0.000 mW  0.000 mW
+Total              4.924 mW  6.438 mW
+=================  ========  ===============
 
-The table predates the divide-by-4/5 stage, which draws leakage only with
-den low, and the blockpower bench was not run again. Section 6.5 gives the
-power in each mode from the CI run. With pd high the supply current is
-0.0045 uA at ff_hot (CI run), with the reference excluded.
+The column before the cut comes from ``make figures`` at commit d558dbb,
+on the extracted core with the other blocks on their schematics. With pd
+high the supply current is 0.0048 uA at ff_hot (CI run), with the
+reference excluded.
 
 8. Input
 ========
 
 The input admittance at 2.45 GHz below comes from an AC run of the whole IP
-with pd low, code 4 and the quiet ring at its operating point (inputcap
-bench, ``make figures`` at commit d558dbb). The differential figures are
-half the difference of the input currents over vinp - vinn.
+with every block extracted, pd low, code 4 and the quiet ring at its
+operating point (inputcap bench, ``signoff sim signoff/todiv.toml inputcap
+--corner tt`` at commit 0422df6). The differential figures are half the
+difference of the input currents over vinp - vinn. The input pair is half
+as wide as before the power cut, when the same bench read 56.9 fF and
+2405 ohm differential.
 
 ===============================  ========
 Figure                           Value
 ===============================  ========
-Differential capacitance         56.9 fF
-Differential resistance          2405 ohm
-Common-mode capacitance, vinp    53.5 fF
-Common-mode capacitance, vinn    53.4 fF
+Differential capacitance         37.5 fF
+Differential resistance          2885 ohm
+Common-mode capacitance, vinp    57.0 fF
+Common-mode capacitance, vinn    56.9 fF
 ===============================  ========
 
 9. Noise
@@ -543,11 +571,12 @@ The model's window is narrower than the transistors' at tt and at the ff
 corners, and at the ss corners its lower edge is 14 to 15% high while its
 upper edge is within 2.5%. model_agreement, the edges within 5% at tt, was
 therefore unmet at 5.26% in these runs, and the project's own goal of 5%
-at every corner is missed at four corners. The table predates the
-divide-by-4/5 stage. With the stage present and den low, the CI run found
-the transistors' code-4 edges at 1.382 and 3.458 GHz against the same model
-edges, 4.76% at tt (section 4). The model does not yet hold the stage, and
-``make model-corners`` was not run again. The model is a guide to the codes'
+at every corner is missed at four corners. The tables predate the
+divide-by-4/5 stage, the power cut and the drawing of the other blocks.
+With every block extracted the CI run found the transistors' code-4 edges
+at 1.330 and 3.529 GHz against the model's 1.391 and 3.298 GHz, built from
+the block benches of that run, 6.54% at tt (section 4). The model does not
+yet hold the stage, and ``make model-corners`` was not run again. The model is a guide to the codes'
 windows within about 15%, not a replacement for the lockrange search
 (design notes, section 19).
 
@@ -556,7 +585,9 @@ windows within about 15%, not a replacement for the lockrange search
 
 The curves below are generated by doc/curves.py (``make curves``) from the
 runs named on each. Each says whether it comes from the extracted core,
-the schematic or the model.
+the schematic or the model. Every run named on them predates the power cut
+and the drawing of the other blocks, and the curves were not generated
+again.
 
 .. image:: curves/free_running.png
 .. image:: curves/lock_windows.png
@@ -567,29 +598,69 @@ the schematic or the model.
 13. Layout
 ==========
 
-The core is drawn by layout/todiv_core.tcl from the kit's device generators
-and measures 41.65 um by 46.04 um (1917.6 um2). Latches 1 and 2 sit over
-latches 4 and 3 around a middle band that holds the steered clock pairs and
-the tails. Sense pairs and clock pairs are common-centroid, the tails form
-a cross-coupled quad, the load units of each latch alternate between its
-two outputs, and every array has dummies at its ends. The inverting
-crossing is on the link from latch 4 to latch 1, and the link from latch 2
-to latch 3 carries a matched double crossing, so that the I and Q nets
-carry the same wiring. The table below gives the core's sign-off in the CI
-run (signoff/todiv_core.toml).
+Every block is drawn by one Magic Tcl script from the kit's device
+generators (layout/todiv_BLOCK.tcl), and each one signs off alone in a
+configuration of its own (signoff/todiv_BLOCK.toml), with DRC in the kit's
+KLayout deck and Magic's full rules, LVS, extraction and one row on the
+block alone at the five corners. The table below gives those runs in the
+CI run. Wiring is the extracted capacitance, which is all that the
+extraction holds.
 
-=====================================================  ===============================
-Item                                                   Result
-=====================================================  ===============================
-DRC, the kit's KLayout deck and Magic's full rules     no violation
-LVS                                                    64 devices and 12 ports match, shorted dummies dropped
-Extracted wiring                                       404.6 fF, capacitance only
-Core alone at tt, code 4, 2.45 GHz                     ratio 4.0000, swing 1385 mV p-p differential at the latch outputs
-=====================================================  ===============================
+=============  ================  ==========  ========  ==============  ==================================================
+Block          Size (um)         Area (um2)  Wiring    LVS             Own row, worst corner
+=============  ================  ==========  ========  ==============  ==================================================
+todiv_inbuf    68.12 by 37.00    2520.4      244.0 fF  13 devices      clock per side at 2.6 GHz, at least 150 mV: 230.1 mV (ss_hot)
+todiv_core     41.65 by 46.04    1917.6      404.6 fF  64 devices      ratio at tt, 3.99 to 4.01: 4.0000
+todiv_outbuf   11.65 by 26.43    307.9       45.5 fF   5 devices       swing into a todiv_inbuf, at least 300 mV: 679.4 mV (ss_cold)
+todiv_bias     47.50 by 52.10    2474.3      455.3 fF  38 devices      settling after pd release, at most 8 ns: 7.04 ns (ss_cold)
+todiv_dual     231.95 by 62.00   14380.9     894.3 fF  144 devices     worst period of four clean phases, 4.975 to 5.025: 4.9952 (ss_cold)
+=============  ================  ==========  ========  ==============  ==================================================
+
+DRC found no violation in any block, and LVS matched every device and
+port, with shorted dummies dropped. With both output buffers the cells
+cover 21909 um2, and the routes between them are not drawn.
+spice/todiv.spice keeps an ideal capacitor for each route, named after the
+blocks that it joins. The pictures below are generated from the GDS by
+``make layout-png``, each on the scale of its block.
+
+The input buffer (2520.4 um2) has its pair common-centroid (A B B A) in two
+mirrored strips with dummies. The two input capacitors, the two line
+capacitors, the gate resistors and the line resistors are each a mirrored
+pair, and the tail is four rows of 22 units between dummies.
+
+.. image:: todiv_inbuf_layout.png
+
+The core (1917.6 um2) sets latches 1 and 2 over latches 4 and 3 around a
+middle band that holds the steered clock pairs and the tails. Sense pairs
+and clock pairs are common-centroid, the tails form a cross-coupled quad,
+the load units of each latch alternate between its two outputs, and every
+array has dummies at its ends. The inverting crossing is on the link from
+latch 4 to latch 1, and the link from latch 2 to latch 3 carries a matched
+double crossing, so that the I and Q nets carry the same wiring.
 
 .. image:: todiv_core_layout.png
 
-The picture is generated from the GDS by ``make layout-png``.
+The output buffer (307.9 um2, one cell for I and Q) has its pair in
+A BB A, its loads side by side between dummy resistors, and its tail in two
+rows of 14 units.
+
+.. image:: todiv_outbuf_layout.png
+
+In the bias block (2474.3 um2) the 1 um long devices fed from iref form one
+array of 2 um units with dummies at its ends, and the PMOS mirror is one array
+of 27 fingers of 4 um with dummies, in which the diode, the vbn source and
+the replica source interleave. The vbn diode's 12-unit tail lies between
+dummies beside its cascode.
+
+.. image:: todiv_bias_layout.png
+
+In the 4/5 stage (14380.9 um2) the two multiplexers face each other across
+the four phase lanes, so that each phase meets both with equal stubs and
+crossings, and each multiplexer's eight data devices sit in one row with
+dummies at both ends. The multiplexer outputs and the select lines run on
+metal 4, with no net beside its complement.
+
+.. image:: todiv_dual_layout.png
 
 14. Design review
 =================

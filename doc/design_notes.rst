@@ -1697,3 +1697,277 @@ and ss_cold and 1.4 ns at every corner, with two wrong periods each. At
 2.60 GHz a 4T period lasts 1.54 ns, so mc must settle about 0.25 ns before
 the rising edge of outd, and a change 0.14 ns after the edge (the shortest
 delay tried) still sets the next period.
+
+23. Power cut and drawn blocks
+==============================
+
+The whole IP drew 6.44 mW at tt in the divide-by-4 mode (blockpower bench):
+input buffer 2.64 mW, core 1.76 mW, output buffers 1.33 mW and bias
+0.71 mW. The aim was 5.0 mW or less, with every row still met at every
+corner and enough clock at the clock-pair gates at 2.6 GHz. The levers
+were the input buffer's 1.5 mA tail and the bias block's 390 uA.
+
+23.1. Attempts
+--------------
+
+Each attempt below was a copy of spice/todiv_inbuf.spice or
+spice/todiv_bias.spice in a scratch configuration under build/, run on the
+schematics of both blocks with the drawn core. The clock is the fundamental
+per side at the clock-pair gates at 2.6 GHz from a 400 mV p-p input, taken
+as python/todiv/blocks.py's clock_wave takes it. None of the copies is kept.
+
+The input buffer first, with the bias block unchanged. The table gives the
+tail, the pair, the loads and the clock at tt.
+
+=======  =========  =========  ===============  ==========  =========
+Attempt  Tail       Pair       Loads            Clock (mV)  IP (mW)
+=======  =========  =========  ===============  ==========  =========
+as was   176 units  60 um      1 kohm (3 x 8)   271.7       6.44
+A        88 units   30 um      2 kohm (3 x 16)  206.9       5.08
+B        88 units   40 um      2 kohm (3 x 16)  208.1
+C        100 units  34 um      1.8 kohm         220.3
+D        88 units   30 um      2 kohm (1.41)    212.9
+E        88 units   24 um      2 kohm (1.41)    208.7
+F        as D, 0.13 pF line capacitors          201.0
+G        100 units  30 um      1.8 kohm (1.41)  225.0
+=======  =========  =========  ===============  ==========  =========
+
+Above about 1.5 GHz the drain node is past its pole, where the clock
+follows gm over the node's capacitance. Halving the tail halves gm, while
+the 40 fF of clock-pair gates behind each line stay, so the clock falls
+by about a fifth whatever the pair's width or the loads. Narrow 1.41 um
+loads (D) gained 3%, and smaller line capacitors (F) lost more in the
+divider than they saved on the drain.
+
+The bias block came next, on top of D. Attempt H removed one of the two
+sense devices and halved the PMOS diode (100 to 50 uA in the mirror), with
+the kick capacitor cut to 0.09 pF to keep its share of the gate, and cut
+the vbn diode from 12 to 8 units (120 to 80 uA). That took the bias block
+from 0.706 to 0.548 mW and the IP to 4.925 mW. The band bench met
+divide_corners and wake at every corner, and small_input at every corner
+but ss_hot. The table gives the clock of the attempts that followed, with
+the small_input run of the band bench at ss_hot.
+
+=========================================  ========  ==========  ============================
+Attempt                                    IP (mW)   Clock,      small_input, ss_hot
+                                                     ss_hot
+=========================================  ========  ==========  ============================
+H, D with the bias cut                     4.925     203.5 mV    missed, code 6 fails 2.30 GHz
+J, G with the bias cut                     5.092     215.2 mV    met, 680 mV on code 6
+K, 110 units, 34 um, 1.6 kohm, bias cut              (not run)   met, 678 mV on code 6
+H with its first drawn input buffer                  (not run)   missed, codes 7 and 6 fail
+L, H with 4.7 kohm line resistors                    222.8 mV
+M, H with 9.4 kohm line resistors                    229.2 mV
+F1, L with the bias as it was              5.096                 met, 656 mV on code 7
+F2, F1 with a 50 uA vbin sink              4.958
+=========================================  ========  ==========  ============================
+
+**Failure, the small input at ss_hot.** H missed small_input at ss_hot,
+and its drawn input buffer lost about a fifth of the clock again, so that
+codes 7 and 6 both failed.
+
+**Cause.** At 200 mV p-p the clock per side is about half the figures
+above, and at ss_hot the ring's locking window on one code no longer spans
+2.30 to 2.60 GHz below about 105 mV. The clock lines' 2 kohm bias
+resistors to vck also shunted the lines at 2.6 GHz, where each line's
+40 fF is 1.5 kohm.
+
+**Fix.** The line resistors are 4.7 kohm (L), which gains 9.5% of clock
+for no current. The lines then settle with a time constant of 1.4 ns, and
+the wake at ss_hot moved from 11.4 to 13.1 ns.
+
+**Failure, the bias block's settling once drawn.** The first drawing of
+the cut bias block (H) met DRC and LVS, but its row, the time from pd
+release until a 10-unit copy of the ring tail carries its final current
+within 5%, read 9.48 ns at ss_cold and 8.08 ns at ss_hot against the 8 ns
+of the wake budget.
+
+**Cause.** Halving the mirror's current slowed the PMOS diode's gate, and
+the drawing's wiring on pmirror (39 fF) and enable (13 fF) added 1.9 ns.
+A wider power-down inverter and a 0.12 pF kick capacitor on the same
+extraction gained only 0.6 ns (9.24, 9.32 and 9.06 ns, and 8.84 ns with
+a 0.18 pF capacitor). On the schematic at ss_cold the cut block settled in
+7.56 ns, 6.9 ns with the vbn diode at 120 uA again, 6.88 ns with 100 uA
+in the mirror again, and 5.9 ns as it was.
+
+**Fix.** The mirror and the vbn diode keep their currents (F1), and the
+vbin follower's sink is cut from 100 to 50 uA instead (F2), which still
+keeps XMbin out of triode at ff_hot (the band bench woke in 8.7 ns there
+and met small_input). The redrawn block keeps pmirror, enable, vbn and pd
+short and settles in 7.04 ns at ss_cold.
+
+F2 is the design kept: the input buffer at 0.75 mA with 2 kohm loads and
+4.7 kohm line resistors, and the bias block as it was but for the vbin
+sink. On the schematics it drew 4.958 mW at tt (bias 0.613, input buffer
+1.282, core 1.740, output buffers 1.323 mW).
+
+23.2. Drawn blocks
+------------------
+
+Every block is drawn by one Magic Tcl script from the kit's device
+generators (layout/todiv_inbuf.tcl, todiv_outbuf.tcl, todiv_bias.tcl and
+todiv_dual.tcl beside the core's), and each has a configuration of its own
+with one row on the block alone (signoff/todiv_inbuf.toml and so on).
+`make extract` writes each block's netlist in the form the core's takes,
+and the whole IP simulates all five from those netlists.
+
+**Failure, the output buffer's pair halves.** Each side of the buffer's
+pair has 6 fingers in two halves of 3, and with an odd finger count each
+half ends in a drain, so the A and B halves could not share their end
+contacts.
+
+**Fix.** The halves sit 0.62 um apart on separate diffusions, and each side
+keeps four drain columns, so both drains carry 1.98 um2.
+
+**Failure, the output buffer's tail line.** In the first drawing the tail
+line on metal 3 crossed the outp drain track and not outn (3.26 against
+3.21 fF to the tail).
+
+**Fix.** The line runs past the outn track as well, and the two outputs
+carry 7.43 and 7.42 fF in all.
+
+**Failure, the input buffer's clock once drawn.** The first drawing of the
+input buffer put 204.6 mV per side on the clock-pair gates at tt against
+251.8 mV from its schematic in the same bench, 19% less.
+
+**Cause.** Deleting groups of extracted capacitors showed drain coupling
+to the tail, vss and the gates (mostly finger to finger in the pair) cost
+about 12%, gate wiring 5% and the clock lines to substrate 4%.
+
+**Fix.** The pair's columns carry one contact each where they meet their
+track and no metal 1 along them, each drain track runs beside the other
+device's gate (in phase with it), the loads stand 1.5 um apart, and each
+drain turns outwards on metal 4 at once. Drain to tail fell from 7.25 to
+2.71 fF and drain to drain from 1.69 to 0.55 fF. The drawn buffer loses
+14 to 16% against its schematic, most of it in the MIM capacitors' own
+plates (4.3 fF on each clock line, 1.1 fF on each drain).
+
+**Failure, alternating periods of the drawn stage.** The first drawing of
+the 4/5 stage met its own row, then the mean of ten periods, but its
+periods alternated between 1.951 and 1.893 ns at ss_cold, and the whole
+IP's dual bench read a worst period error of 23.4 ps at tt against 1.2 ps
+on the schematic.
+
+**Cause.** Each true and complement pair of the stage's high-impedance
+nets ran on neighbouring metal 2 lanes for about 100 um, and coupling
+inside a pair counts twice, so omp and omn carried 31 to 33 fF, lap and
+lan 33 to 38 fF and the select lines 26 to 35 fF. The output multiplexer
+then reached half its swing, and each state move came about 1.15 T after
+its phase, so a-moves and b-moves left different periods. Delays with the
+state held were within 8 ps of each other, so the phase paths themselves
+were alike.
+
+**Fix.** The eight nets run on metal 4 over the channel with no net beside
+its complement, empty lanes keep the select lines away from omn, and the
+rows are ordered so that the output multiplexer's run is half as long. The
+stage's row now takes the single period furthest from 5 of ten, with the
+judge's 0.5%, so that it catches the fault.
+
+**Failure, the drawn stage's move.** With its periods right, the drawn
+stage still moved its selection 0.95 T after the next phase's crossing at
+tt and 1.09 T at ss_cold (modulus bench), and cleared its request at the
+same time, against 0.43 and 0.58 T on the schematic and the plan's limit of
+0.7 T. The modulus bench at ss_hot then judged a wrong period, so
+dual_corners failed there.
+
+**Cause.** The move runs through the look-ahead multiplexer's output
+(about 4 kohm), the state latches' outputs, which drive every select switch
+of six gates (5.4 kohm), and the output multiplexer's output (10 kohm), each
+now loaded with 15 to 30 fF of wiring. The same extraction with every
+wiring capacitor removed moved in 0.47 to 0.51 T, and with every wire at
+half its capacitance it still read 0.79 to 0.84 T at ss_cold.
+
+**Fix.** The move path runs at lower load resistance and proportionally
+more tail current, so that every swing stays as it was: the look-ahead
+multiplexer 32 units on 2.2 kohm, the state latches 32 units on 2.7 kohm
+with 4 um pairs, the output multiplexer 16 units on 4.9 kohm, and both
+exclusive ORs 16 units on 2.7 kohm. The move now reads 0.646 T at tt,
+0.744 T at ss_cold and 0.846 T at ss_hot on the extraction (0.320 T at tt on
+the schematic), and the clear about 0.99 T at both ss corners, and
+dual_corners is met there. The move still misses 0.7 T at the two ss
+corners, and signoff/pending lists it with these three attempts. The
+4/5 mode's power at tt rose from 7.9 to 8.9 mW.
+
+Two sizings on the way failed. Faster look-ahead and state latches alone
+left the periods alternating by 12 to 15 ps, because the output
+multiplexer's 10 kohm output settled over about one input period, which the
+16-unit output multiplexer fixes. State latches of 32 units on the 2 um
+pairs of the other latches divided by six on the schematic, with bit b
+flipping while the look-ahead phase was low, which the 4 um pairs fix.
+
+**Failure, DRC of the drawn bias block.** The first drawing had three rule
+errors: the iref array's 1 um long dummy came 0.13 um from the last cut
+switch (difftap.3), the via stack from pmirror to metal 4 left too little
+metal 3 (met3.6), and the pd via2 sat under the kick capacitor, because the
+kit's capacitor cell is not centred on its origin (capm.8).
+
+**Fix.** The array moved 0.6 um, the stack has its own metal 3 pad, and the
+via2 sits outside the capacitor and reaches the bottom plate through a metal
+3 strip.
+
+**Failure, gate fingers of the input pair.** The first drawing of the input
+pair left gate fingers unconnected (17 nfets against 3 in LVS), because its
+row procedure found the gate pad's side only for turned devices with an
+odd finger count, and single fingers drawn by the generator had their
+contacts 0.44 um apart with pads on both sides.
+
+**Fix.** Each pad's side is counted from finger 0, and single fingers are
+drawn with one bottom gate contact at the 0.44 um pitch and turned where
+their pad must be on top.
+
+23.3. Whole-IP run time
+-----------------------
+
+The clean-clone CI run at commit 65ea9e4, with every block extracted, took
+47 min 54 s and 317 minutes of CPU time on 8 cores, against 24 min 51 s and
+178 minutes at 32760a7 with only the core drawn. signoff's spec check of
+signoff/todiv.toml took 2654 s. Its longest benches were the model bench
+(30 min, from 13 min into the check), the lockrange search (26 min, from
+the start) and the modulus bench (10 to 12 min a corner). The five block
+configurations ran beside it and took 1 to 2 minutes each.
+
+To see what the extractions cost, the typical deck ran five times side by
+side on an otherwise idle machine, once with every block extracted and
+once with each block in turn on its schematic. The table gives the CPU
+time of each run.
+
+=====================================  ========
+Configuration                          CPU (s)
+=====================================  ========
+Every block extracted                  81.2
+Input buffer on its schematic          67.4
+4/5 stage on its schematic             68.4
+Bias block on its schematic            76.9
+Output buffers on their schematic      77.5
+=====================================  ========
+
+The time points and iterations of a run do not change with the
+extractions, so the cost lies in each time point. The input buffer costs
+most, because the IP's buffer and the three next-stage loads all take its
+extraction, and the stage follows. Dropping every extracted capacitor
+under 0.1 fF (581 of the stage's 990, 11.6 fF in all) saved 4% of a run
+of the typical deck, so the number of capacitors is not the cause. The
+machine also runs each simulation about half as fast again with eight at
+once as with one. No cut of the benches was made in this run, and the
+30 minutes aimed at stand in signoff/pending.
+
+23.4. Figures
+-------------
+
+The CI run at 65ea9e4 met every row but model_agreement at every corner,
+with every block extracted: divide_corners 650 mV, wake 14.0 ns (ss_hot),
+lock_range 89.4%, quadrature -2.84 / +3.32 deg, supply_pushing 4.40%,
+power 4.92 mW, powerdown_current 0.0048 uA, bias_stability 70.0 deg,
+dual_typical 5.0001, dual_power 8.92 mW, dual_corners 420 mV (ss_cold) and
+small_input 628 mV. model_agreement read 6.54%. Every block's own
+configuration ended SIGNOFF PASS, and the three planted faults of the whole
+IP were caught.
+
+Two planted faults of the whole IP changed with the drawing. A patch of a
+drawn block's schematic alone makes signoff refuse the block's extraction,
+so the row fails without the fault being simulated. The stage's fault (the
+request's exclusive OR on bit b) now patches both views. The bias fault
+that sized XMpvbn as its tail cannot be drawn in the PMOS mirror array, so
+it is kept in tests/faults/tried/, and a fault that wires XMvbnoff's gate
+to band2 in both views, which holds vbn near ground while the IP runs,
+took its place.

@@ -353,3 +353,53 @@ design notes, section 22.
      - divide_corners, quadrature and wake; the quadrature bench with den
        high and the dual bench over mismatch, outside CI
 
+6. Review of the power cut and the drawn blocks
+===============================================
+
+The failures below were met while the power was cut and the input buffer,
+output buffer, bias block and 4/5 stage were drawn, and each changed a
+circuit. The figures are those of the runs named in the design notes,
+section 23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - With the input buffer's tail halved to 0.75 mA the clock per side
+       at 2.6 GHz fell by a fifth, and with a 200 mV p-p input no code
+       divided 2.30 to 2.60 GHz at ss_hot, on the schematic and more so on
+       the first drawing, which lost another fifth.
+     - Serious
+     - The clock lines' bias resistors are 4.7 kohm in place of 2 kohm,
+       which shunted the lines at 2.6 GHz, and the redrawn buffer keeps
+       its drains clear of the tail and of each other, so it loses 14 to
+       16% against its schematic in place of 19%.
+     - small_input; inbuf_clock of signoff/todiv_inbuf.toml
+   * - B2
+     - The bias block cut to half its mirror current and 80 uA in the vbn
+       diode settled 9.48 ns after pd release at ss_cold once drawn,
+       against the 8 ns of the wake budget.
+     - Moderate
+     - The mirror and the vbn diode keep their currents, the vbin
+       follower's sink is cut from 100 to 50 uA instead, and the redrawn
+       block keeps pmirror, enable, vbn and pd short. It settles in
+       7.04 ns at ss_cold.
+     - bias_settle of signoff/todiv_bias.toml; wake
+   * - B3
+     - The drawn 4/5 stage moved its selection 1.09 T after the next
+       phase's crossing at ss_cold, against 0.7 T, and divided wrongly at
+       ss_hot under the modulus bench.
+     - Serious
+     - The move path (look-ahead multiplexer, state latches, output
+       multiplexer, both exclusive ORs) runs at about half the load
+       resistance with twice the tail current. The move reads 0.744 T at
+       ss_cold and 0.846 T at ss_hot, still over 0.7 T, and stands in
+       signoff/pending.
+     - dual_corners; move_t and clear_t of the modulus bench; dual_move
+       in signoff/pending

@@ -75,56 +75,53 @@ The top level (spice/todiv.spice) has the pins below.
 
 The table below gives every row of the locked specification, from the whole
 `signoff run signoff/todiv.toml` of `.ci/run` on a fresh clone of commit
-16e9274 (the CI run), which ended SIGNOFF OPEN with model_agreement open.
-Every transistor row simulates the drawn core from its extraction (`make
-extract`), with the input buffer, output buffers, bias block and
-divide-by-4/5 stage on their schematics and the routes between blocks as
-estimated wire loads. The rows of the divide-by-4 mode are judged with the
-stage present and den low. signoff's own table labels these rows "met on
-the schematic", because the configuration is of kind models, while the
-cells file of every run names the core as extracted. The core alone signs
-off in signoff/todiv_core.toml (DRC, LVS, extraction and its own row at
-tt), which ended SIGNOFF PASS in the same run. The datasheet,
-[doc/datasheet.rst](doc/datasheet.rst), gives the band codes and how the
-SoC picks one, the divide-by-4/5 mode, power, input admittance, noise
-estimate, model and curves.
+65ea9e4 (the CI run), which ended SIGNOFF OPEN with model_agreement open.
+Every transistor row simulates every block (input buffer, core, both output
+buffers, bias block and 4/5 stage) from its extraction (`make extract`),
+with only the routes between blocks as estimated wire loads. The rows of
+the divide-by-4 mode are judged with the stage present and den low.
+signoff's own table labels these rows "met on the schematic", because the
+configuration is of kind models, while the cells file of every run names
+the blocks as extracted. Each block also signs off alone in its own
+configuration (section 6), and each of those ended SIGNOFF PASS in the same
+run. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the band
+codes and how the SoC picks one, the divide-by-4/5 mode, power, input
+admittance, noise estimate, model, layout and curves.
 
 | Row | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
-| divide_typical: division ratio, typical | 3.99 to 4.01 | 4.0000 | tt, code 4, 2.45 GHz | extracted core | CI run |
-| divide_corners: output swing, every corner | at least 300 mV | 664 mV | ss_cold, code 6 | extracted core | CI run |
-| wake: wake from pd release | at most 30 ns | 11.3 ns | ss_hot, code 7 | extracted core | CI run |
-| lock_range: locking range, code 4 | at least 25% | 84.2% (1.41 to 3.46 GHz) | tt | extracted core | CI run |
-| quadrature: quadrature error | within 4 deg | -3.29 / +2.42 deg | tt, 30 samples | extracted core | CI run |
-| supply_pushing: supply pushing, code 4 | at most 12% / 100 mV | 4.38% | tt, 1.7 to 1.9 V | extracted core | CI run |
-| power: power, 2.45 GHz | at most 10 mW | 6.44 mW | tt | extracted core | CI run |
-| powerdown_current: power-down current | at most 2 uA | 0.0045 uA | ff_hot | extracted core | CI run |
-| bias_stability: bias loop phase margin | at least 45 deg | 60.8 deg | ss_hot, vck loop | extracted core | CI run |
-| model_agreement: model locking edges | within 5% | 4.76% (error, see below) | tt, code 4 | model against extracted core | CI run |
-| dual_typical: divide-by-4/5 ratio, mc high | 4.99 to 5.01 | 5.0000 | tt, code 4, 2.45 GHz | extracted core | CI run |
-| dual_power: power in the 4/5 mode | at most 10 mW | 9.40 mW | tt | extracted core | CI run |
-| dual_corners: outd swing, every corner, under a counter | at least 300 mV | 437 mV | ss_cold, code 6 | extracted core | CI run |
-| small_input (stretch): swing, 200 mV input | at least 300 mV | 654 mV | ss_cold, 200 mV p-p | extracted core (stretch) | CI run |
-| Model locking windows, every code and corner | none | datasheet, section 5.2 | five corners | model | make model-corners at 9a263f6 |
-| Band codes that divide the band, every corner | none | datasheet, section 5.1 | five corners | extracted core | make codes at 2f235cd |
+| divide_typical: division ratio, typical | 3.99 to 4.01 | 4.0000 | tt, code 4, 2.45 GHz | extracted blocks | CI run |
+| divide_corners: output swing, every corner | at least 300 mV | 650 mV | ss_cold, code 7 | extracted blocks | CI run |
+| wake: wake from pd release | at most 30 ns | 14.0 ns | ss_hot, code 7 | extracted blocks | CI run |
+| lock_range: locking range, code 4 | at least 25% | 89.4% (1.35 to 3.53 GHz) | tt | extracted blocks | CI run |
+| quadrature: quadrature error | within 4 deg | -2.84 / +3.32 deg | tt, 30 samples | extracted blocks | CI run |
+| supply_pushing: supply pushing, code 4 | at most 12% / 100 mV | 4.40% | tt, 1.7 to 1.9 V | extracted blocks | CI run |
+| power: power, 2.45 GHz | at most 10 mW | 4.92 mW | tt | extracted blocks | CI run |
+| powerdown_current: power-down current | at most 2 uA | 0.0048 uA | ff_hot | extracted blocks | CI run |
+| bias_stability: bias loop phase margin | at least 45 deg | 70.0 deg | ss_cold | extracted blocks | CI run |
+| model_agreement: model locking edges | within 5% | 6.54% (error, see below) | tt, code 4 | model against extracted blocks | CI run |
+| dual_typical: divide-by-4/5 ratio, mc high | 4.99 to 5.01 | 5.0001 | tt, code 4, 2.45 GHz | extracted blocks | CI run |
+| dual_power: power in the 4/5 mode | at most 10 mW | 8.92 mW | tt | extracted blocks | CI run |
+| dual_corners: outd swing, every corner, under a counter | at least 300 mV | 420 mV | ss_cold, code 7 | extracted blocks | CI run |
+| small_input (stretch): swing, 200 mV input | at least 300 mV | 628 mV | ss_cold, 200 mV p-p | extracted blocks (stretch) | CI run |
+| Model locking windows, every code and corner | none | datasheet, section 5.2 | five corners | model, before the power cut | make model-corners at 9a263f6 |
+| Band codes that divide the band, every corner | none | datasheet, section 5.1 | five corners | extracted core, other blocks on schematics before the power cut | make codes at 2f235cd |
 
 The quadrature error is the mean minus and plus three sigma over 30
 mismatch samples. The lockrange bench found each edge to 3.0% of the centre
-frequency. The model bench found the transistors' code-4 edges at 1.382 and
-3.458 GHz against the model's 1.440 and 3.293 GHz. The locked limits mark
+frequency. The model bench found the transistors' code-4 edges at 1.330 and
+3.529 GHz against the model's 1.391 and 3.298 GHz. The locked limits mark
 model_agreement out of reach with its four attempts, and signoff reads each
 of those records as the name of a file, finds none and reports the row as
-an error, so it stays in signoff/pending although its figure is now under
-5%. Against the CI run at becf35a, the divide-by-4 figures moved with the
-stage's load on the I and Q outputs and with the latch noise, which is now
-injected at 100 ps steps of 0.32 uA, the same density as before (design
-notes, section 22.1). The modulus bench moved the selection at ss_cold and
-2.60 GHz within 0.518 input periods of the next phase's crossing and
-cleared the request within 0.700, against limits of 0.7 and 1 less the
-register's setup (datasheet, section 6.4). The whole CI run took 27 min 46 s
-on 8 cores and 195 minutes of CPU time. A second clean-clone run, at commit
-666c609, took 25 min 24 s, and a third, at commit 32760a7, 24 min 51 s,
-both with the same figures.
+an error, so it stays in signoff/pending. The input buffer's power was cut
+before it was drawn (design notes, section 23), and the IP now draws
+4.92 mW at tt in the divide-by-4 mode against 6.44 mW before. The band
+codes and the model windows of the last two rows were not run again after
+the cut. The modulus bench moved the selection within 0.744 input periods
+of the next phase's crossing at ss_cold and 0.846 at ss_hot, over the 0.7
+of the plan, which signoff/pending lists (datasheet, section 6.4). The CI
+run took 47 min 54 s on 8 cores and 317 minutes of CPU time, over the 30
+minutes aimed at, which signoff/pending also lists.
 
 ## 4. Set-up
 
@@ -133,11 +130,11 @@ The commands below cover everyday work.
 | Command | What it runs |
 |---|---|
 | `make sim` | the typical bench at tt (code 4, 2.45 GHz) through `signoff sim` |
-| `make layout` | layout/todiv_core.tcl in Magic, which writes build/layout/todiv_core.gds |
-| `make extract` | layout/extract.tcl, the flat extraction of that GDS with merged fingers, build/extract/todiv_core.spice |
-| `make layout-png` | doc/todiv_core_layout.png from the GDS, through KLayout |
+| `make layout` | every layout/todiv_BLOCK.tcl in Magic, each in a fresh folder, which writes build/layout/todiv_BLOCK.gds |
+| `make extract` | layout/extract.tcl on each GDS, the flat extraction with merged fingers, build/extract/todiv_BLOCK.spice |
+| `make layout-png` | doc/todiv_BLOCK_layout.png from each GDS, through KLayout (generated) |
 | `make model` | the real-number model (model/) under Verilator, build/model/todiv_model |
-| `make test` | `make model`, the Python tests, `make extract`, then `signoff run` on signoff/todiv_core.toml and signoff/todiv.toml |
+| `make test` | `make model`, the Python tests, `make extract`, then `signoff run` on signoff/todiv.toml and, beside it, on each block's own configuration (signoff/todiv_inbuf.toml, todiv_core.toml, todiv_outbuf.toml, todiv_bias.toml and todiv_dual.toml), whose logs follow |
 | `make dual-figures` | the divide-by-4/5 design benches outside CI (section 5) |
 
 Further targets record design sweeps outside CI (section 5). `.ci/run`
@@ -151,8 +148,8 @@ The project needs these tools on PATH:
 |---|---|
 | signoff | the project's sign-off command. Its last line must read SIGNOFF PASS for the IP to be signed off. SIGNOFF OPEN means that all that failed is on the open-item list |
 | ngspice | every bench, with the sky130A models from $PDK_ROOT |
-| magic | the drawn core and its extraction, with the sky130A device generators and magicrc from $PDK_ROOT |
-| klayout | the kit's DRC deck, run by signoff, and the layout picture |
+| magic | the drawn blocks and their extractions, with the sky130A device generators and magicrc from $PDK_ROOT |
+| klayout | the kit's DRC deck, run by signoff, and the layout pictures |
 | python3 | post scripts, search benches and tests |
 | verilator, c++ | the real-number model (model/), built by `make model` |
 
@@ -187,6 +184,10 @@ and jitter decks place.
 | modulus | benches/modulus.py, the band bench's code choice, then 2.30 and 2.60 GHz from pd release and 2.45 GHz with den rising 20 ns after pd falls, each under a pulse-swallow counter in the bench (a comparator on outd clocks an XSPICE state machine that sets mc about 300 ps after each rising edge of outd), one run after another; every outd period from 30 ns after pd release or den rise is judged against the 4 or 5 input periods that mc commands | swing_mv (0 where any period is wrong), code, free_mhz, reset_after_tails_ns, move_t, clear_t |
 | stability | benches/stability.py, AC loop gain of the vck, vbin and vbn loops of todiv_bias by Tian's probe at the gate of each output device, pd low, code 4, quiet input | phase_margin_deg |
 | core | benches/core.sp with benches/post.py, the drawn core alone (below) | ratio, swing_mv |
+| inbuf | benches/inbuf.sp, the drawn input buffer alone at 2.6 GHz with 400 mV p-p behind 50 ohm, its lines loaded by the core's schematic (below) | clock_mv |
+| outbuf | benches/outbuf.sp, the drawn output buffer alone on 650 MHz ring-level edges behind 1.67 kohm into a todiv_inbuf (below) | swing_mv |
+| bias | benches/bias.sp, the drawn bias block alone from pd release, with each output loaded as in the IP (below) | settle_ns, copy_ua |
+| stage | benches/stage.sp, the drawn 4/5 stage alone on four clean phases at 650 MHz, mc held high (below) | ratio |
 | quiet | band.py --quiet, no row (`make sweep`, `make coverage`) | free_mhz_code0 to 7 |
 | codes | benches/codes.py, the quiet sweep, then every code at 2.30, 2.45 and 2.60 GHz with 400 and with 200 mV p-p in the band bench's runs from pd release, two runs at a time, with a JSON record of every run, no row (`make codes`) | codes_400mv, codes_200mv, nearest_code, nearest_free_mhz, nearest_offset_pct |
 | noise | benches/noise.sp, latch .noise, no row (`make noise`) | inoise_pa, sigma_ua |
@@ -215,13 +216,35 @@ periods must be judged.
 The core bench of signoff/todiv_core.toml clocks the extracted core alone at
 2.45 GHz on code 4. Two antiphase 0.66 V trapezoids with 50 ps edges drive it
 behind 50 ohm each, through the clock lines of todiv_inbuf (a 0.25 pF MIM
-capacitor and a 2 kohm res_high_po to vck on each line). The amplitude was
+capacitor and a 4.7 kohm res_high_po to vck on each line). The amplitude was
 chosen from a sizing run of the whole IP at tt, not kept in the project, in
-which the input buffer put 0.595 V p-p on each clock line; 0.66 V gives
-about the same on the core's lines. A todiv_bias on its
+which the input buffer of the time put 0.595 V p-p on each clock line; the
+drawn input buffer now gives about 0.5 V p-p at 2.6 GHz. A todiv_bias on its
 own reference sets vbn, vck and the bank gates, each latch output pair drives
 a todiv_outbuf loaded as in the IP, and the seeded noise is the one above.
 Division is judged at the latch outputs ip, in, qp and qn.
+
+Each other drawn block has a bench of its own in its configuration, on its
+extraction and with its neighbours on their schematics. The inbuf bench
+takes the fundamental of (ckp - ckn)/2 over eight input periods from 4 ns,
+with a todiv_bias on its own reference, the core's schematic with the seeded
+noise on the lines and the 4 fF route estimates. Its limit of 150 mV per side
+sits above the clock of the small_input row, which divides on about half of
+it. The outbuf bench drives the buffer from antiphase 650 MHz edges 0.45 V
+below vdd with 100 ps edges behind 1.67 kohm, a ring latch's output
+resistance on code 4 (the 3 kohm base in parallel with bank bit 2), and
+loads each output with a todiv_inbuf, 10 fF and 6 fF, taking the smallest
+p-p swing of the last four periods of 20 ns. The bias bench releases pd
+behind 1 kohm and loads vbn with the 252 tail units that it drives in the
+IP, vck with the two clock lines, vbin with the two input gate resistors
+and capacitors and the bank lines with the banks' gates. Its figure is the
+time until a 10-unit copy of the ring tail, its drain held at 0.35 V, stays
+within 5% of its final current, against the 8 ns that the wake budget
+gives the bias lines. The stage bench drives the four phases from CML edges
+0.5 V below vdd with 100 ps edges behind 1.8 kohm, the output buffer's
+load, holds mc and den high and loads outd with a todiv_inbuf and 10 fF.
+Its figure is the period of the ten after 30 ns that lies furthest from 5
+input periods, judged to 0.5%.
 
 The design sweeps below run outside CI, and their figures are recorded in
 doc/design_notes.rst.
@@ -240,46 +263,53 @@ doc/design_notes.rst.
 
 ## 6. Layout
 
-The core is drawn by layout/todiv_core.tcl from the kit's device generators
-(41.65 um by 46.04 um). Latches 1 and 2 sit over latches 4 and 3 around a
-band that holds the steered clock pairs and the tails. Sense pairs and clock
-pairs are common-centroid, the tails form a cross-coupled quad, the load
-units of each latch alternate between its two outputs, and every array has
-dummies at its ends. The inverting crossing is on the link from latch 4 to
-latch 1, and the link from latch 2 to latch 3 carries a matched double
-crossing, so that the I and Q nets carry the same wiring.
+Every block is drawn by one Magic Tcl script from the kit's device
+generators (layout/todiv_inbuf.tcl, todiv_core.tcl, todiv_outbuf.tcl,
+todiv_bias.tcl and todiv_dual.tcl), and each signs off alone in a
+configuration of its own, with DRC in the kit's KLayout deck and Magic's
+full rules, LVS, extraction and one row on the block alone at the five
+corners. The table below gives those runs in the CI run, where each ended
+SIGNOFF PASS. Wiring is the extracted capacitance.
 
-The table below gives the figures of `signoff run signoff/todiv_core.toml`
-in the CI run at commit becf35a, which ended SIGNOFF PASS.
+| Block | Size (um) | Area (um2) | Wiring | LVS | Own row, worst corner |
+|---|---|---|---|---|---|
+| todiv_inbuf | 68.12 by 37.00 | 2520.4 | 244.0 fF | 13 devices, 9 ports | inbuf_clock, at least 150 mV: 230.1 mV (ss_hot) |
+| todiv_core | 41.65 by 46.04 | 1917.6 | 404.6 fF | 64 devices, 12 ports | core_divide at tt, 3.99 to 4.01: 4.0000 |
+| todiv_outbuf | 11.65 by 26.43 | 307.9 | 45.5 fF | 5 devices, 7 ports | outbuf_swing, at least 300 mV: 679.4 mV (ss_cold) |
+| todiv_bias | 47.50 by 52.10 | 2474.3 | 455.3 fF | 38 devices, 13 ports | bias_settle, at most 8 ns: 7.04 ns (ss_cold) |
+| todiv_dual | 231.95 by 62.00 | 14380.9 | 894.3 fF | 144 devices, 12 ports | stage_divide, 4.975 to 5.025: 4.9952 (ss_cold) |
 
-| Item | Result |
-|---|---|
-| DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS | 64 devices and 12 ports match, shorted dummies dropped |
-| Area | 1917.6 um2 (41.65 um by 46.04 um) |
-| Extracted wiring | 404.6 fF, capacitance only |
-| core_divide, the core alone at tt, code 4, 2.45 GHz | ratio 4.0000, swing 1385 mV p-p differential at the latch outputs |
-| Planted layout fault (one sense-pair sub-device on the other input) | caught by LVS |
+DRC found no violation in any block, and LVS dropped shorted dummies. Input
+and output pairs are common-centroid with dummies, matched capacitors and
+resistors sit in mirrored pairs, mirror and tail arrays have dummies at
+their ends, and the two multiplexers of the 4/5 stage face each other
+across the four phase lanes, with their outputs and the select lines on
+metal 4. The core's planted layout fault (one sense-pair sub-device on the
+other input) is caught by LVS. The routes between blocks are not drawn, and
+spice/todiv.spice keeps an ideal capacitor for each, named after the blocks
+that it joins. The datasheet, section 13, describes each block's drawing
+beside its picture, which `make layout-png` generates from the GDS.
 
-In the extraction the I nets (ip, in) and the Q nets (qp, qn) carry the same
-capacitance within 0.01 fF (design notes, section 17). The picture below is
-generated from the GDS by `make layout-png`.
-
+![Drawn input buffer, from the layout](doc/todiv_inbuf_layout.png)
 ![Drawn core, from the layout](doc/todiv_core_layout.png)
+![Drawn output buffer, from the layout](doc/todiv_outbuf_layout.png)
+![Drawn bias block, from the layout](doc/todiv_bias_layout.png)
+![Drawn 4/5 stage, from the layout](doc/todiv_dual_layout.png)
 
 ## 7. Open items
 
 signoff/pending lists what is not met yet, and CI prints it on every run.
-model_agreement read 4.76% in the CI run, under its 5%, and the locked
+model_agreement read 6.54% in the CI run against its 5%, and the locked
 limits mark it out of reach with four recorded attempts (design notes,
 section 19). signoff reads each of those records as a file name and reports
-the row as an error, so the row stays on the list. The spread of the
-divide-by-4/5 mode's stretched period over mismatch misses its
-budget of 3 ps at three sigma by a wide margin (design notes, section
-22.3), and stands on the list although no locked row judges it. The
-planted stage fault feeds the request's exclusive OR with the wrong state
-bit, because a first candidate, the state register clocked by the output
-multiplexer, still divided by five (design notes, section 22).
+the row as an error, so the row stays on the list. The drawn 4/5 stage
+moves its selection too late at the two ss corners (0.744 and 0.846 input
+periods against 0.7), though every period is right (design notes, section
+23.2). The spread of the divide-by-4/5 mode's stretched period over
+mismatch misses its budget of 3 ps at three sigma by a wide margin (design
+notes, section 22.3), measured with the stage on its schematic. No locked
+row judges either. The whole CI run takes about 48 minutes with every block
+extracted, against the 30 aimed at (design notes, section 23.3).
 
 ## 8. Documents
 
@@ -288,4 +318,4 @@ multiplexer, still divided by five (design notes, section 22).
 | doc/datasheet.rst | the datasheet: function, pins, conditions, every row with its source and run, band codes, power, input, noise, the model and the curves |
 | doc/design_review.rst | review findings, their fixes and covering runs |
 | doc/design_notes.rst | design failures met, their causes and fixes, recorded sweeps and run times |
-| doc/todiv_core_layout.png | picture of the drawn core, generated by `make layout-png` |
+| doc/todiv_*_layout.png | pictures of the drawn blocks, generated by `make layout-png` |
