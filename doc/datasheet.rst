@@ -30,7 +30,7 @@ Each latch load is a 3 kohm poly base beside a 1, 2 and 4 unit PMOS bank.
 An enabled bank device has its gate at ground, a disabled one at the supply,
 so the 3-bit band code changes the load's beta and every enabled device keeps
 its full overdrive. Only the bank's share of the load follows the supply,
-which holds supply pushing to 4.4% per 100 mV, against 8.0% for the same
+which holds supply pushing to 4.4% per 100 mV, against 8.2% for the same
 ring tuned by one PMOS gate voltage (section 10).
 
 The band code and pd are static CMOS pins that drive three inverters in the
@@ -474,8 +474,9 @@ Common-mode capacitance, vinn    56.9 fF
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the added jitter below is an estimate, not a simulation of
-the clocked circuit. The jitter bench (``make figures`` at commit d558dbb)
-runs .noise on a copy of latch 1 and the I output buffer held at the
+the clocked circuit. The jitter bench (``signoff sim signoff/todiv.toml
+jitter --corner tt`` at commit 0422df6, with every block extracted in the
+typical run) runs .noise on a copy of latch 1 and the I output buffer held at the
 balanced point with the whole tail, integrates the output noise from 10 MHz
 to 100 GHz, and divides it by the mean edge slope of the same node in the
 typical run. The floor assumes white jitter sampled once per output period.
@@ -484,17 +485,20 @@ typical run. The floor assumes white jitter sampled once per output period.
 Node              Noise rms   Edge slope   Jitter      Floor at 612.5
                                                        MHz
 ================  ==========  ===========  ==========  ==============
-latch 1 output    1035 uV     5.21 V/ns    199 fs      -150.2 dBc/Hz
-I output          1605 uV     2.33 V/ns    689 fs      -139.4 dBc/Hz
+latch 1 output    965 uV      4.30 V/ns    224 fs      -149.2 dBc/Hz
+I output          1605 uV     2.52 V/ns    636 fs      -140.1 dBc/Hz
 ================  ==========  ===========  ==========  ==============
 
 The I output figure is pessimistic, because the buffer's small-signal gain
-at the balanced point exceeds its gain through an edge.
+at the balanced point exceeds its gain through an edge. Before the power
+cut and the drawing of the other blocks the same bench read 199 fs at the
+latch and 689 fs at the I output (commit d558dbb).
 
 10. Supply pushing against gate tuning
 ======================================
 
-The gatetuned bench (``make figures`` at commit d558dbb) runs the pushing
+The gatetuned bench (``signoff sim signoff/todiv.toml gatetuned --corner
+tt`` at commit 0422df6, with the other blocks extracted) runs the pushing
 bench on two copies of the schematic core that differ only in the latch
 load, one with the product bank on code 4 and one with a single PMOS of
 all seven units per side, whose gate is held at a fixed voltage from
@@ -505,14 +509,16 @@ figure on the extracted core.
 ==========================  =================================  =======
 Load                        Quiet code 4 at 1.7 / 1.8 / 1.9 V  Pushing
 ==========================  =================================  =======
-bank, schematic core        1392.8 / 1455.8 / 1513.2 MHz       4.32%
-one PMOS, gate at 0.328 V   1338.6 / 1455.2 / 1563.6 MHz       8.01%
-bank, extracted core (row)  928.4 / 970.7 / 1009.9 MHz         4.36%
+bank, schematic core        1304.4 / 1364.6 / 1420.3 MHz       4.41%
+one PMOS, gate at 0.330 V   1252.6 / 1364.6 / 1468.0 MHz       8.21%
+bank, extracted core (row)  885.0 / 925.8 / 963.6 MHz          4.40%
 ==========================  =================================  =======
 
 The schematic core carries none of the extracted wiring, so it runs about
-50% faster than the drawn core. The bank's pushing on it is within 0.1
-point of the extracted figure.
+47% faster than the drawn core. The bank's pushing on it is within 0.1
+point of the extracted figure, which comes from the CI run. Before the
+power cut and the drawing of the other blocks the bench read 4.32% and
+8.01% (commit d558dbb).
 
 11. Real-number model
 =====================

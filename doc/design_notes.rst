@@ -1728,7 +1728,7 @@ B        88 units   40 um      2 kohm (3 x 16)  208.1
 C        100 units  34 um      1.8 kohm         220.3
 D        88 units   30 um      2 kohm (1.41)    212.9
 E        88 units   24 um      2 kohm (1.41)    208.7
-F        as D, 0.13 pF line capacitors          201.0
+F        88 units   30 um      2 kohm (1.41)    201.0
 G        100 units  30 um      1.8 kohm (1.41)  225.0
 =======  =========  =========  ===============  ==========  =========
 
@@ -1737,7 +1737,8 @@ follows gm over the node's capacitance. Halving the tail halves gm, while
 the 40 fF of clock-pair gates behind each line stay, so the clock falls
 by about a fifth whatever the pair's width or the loads. Narrow 1.41 um
 loads (D) gained 3%, and smaller line capacitors (F) lost more in the
-divider than they saved on the drain.
+divider than they saved on the drain (F is D with 0.13 pF line
+capacitors).
 
 The bias block came next, on top of D. Attempt H removed one of the two
 sense devices and halved the PMOS diode (100 to 50 uA in the mirror), with
@@ -1920,7 +1921,8 @@ their pad must be on top.
 
 The clean-clone CI run at commit 65ea9e4, with every block extracted, took
 47 min 54 s and 317 minutes of CPU time on 8 cores, against 24 min 51 s and
-178 minutes at 32760a7 with only the core drawn. signoff's spec check of
+178 minutes at 32760a7 with only the core drawn. A second one at e2ce088
+took 47 min 2 s and 305 minutes, with the same figures. signoff's spec check of
 signoff/todiv.toml took 2654 s. Its longest benches were the model bench
 (30 min, from 13 min into the check), the lockrange search (26 min, from
 the start) and the modulus bench (10 to 12 min a corner). The five block
@@ -1940,6 +1942,28 @@ Input buffer on its schematic          67.4
 Bias block on its schematic            76.9
 Output buffers on their schematic      77.5
 =====================================  ========
+
+The table below splits the spec check's simulations by bench, as the
+time from each deck's writing to its last output, summed over the bench's
+runs in the same CI run. These are wall times on a loaded machine, so they
+give shares, not CPU time.
+
+============  ====  =======  =====
+Bench         Runs  Minutes  Share
+============  ====  =======  =====
+model         46    145.7    33.8%
+band          43    83.7     19.4%
+lockrange     13    80.5     18.7%
+modulus       20    59.5     13.8%
+quadrature    30    49.1     11.4%
+others        35    12.7     2.9%
+============  ====  =======  =====
+
+The model bench's own search of the transistors' code-4 edges took 26 of
+its runs and 134.3 of its minutes, because the model's upper edge lay
+6.5% under the transistors' and its brackets had to move outward. With the
+lockrange bench's 13 trials, the two searches of the same two edges took
+half of all the simulation time.
 
 The time points and iterations of a run do not change with the
 extractions, so the cost lies in each time point. The input buffer costs

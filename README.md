@@ -121,7 +121,10 @@ the cut. The modulus bench moved the selection within 0.744 input periods
 of the next phase's crossing at ss_cold and 0.846 at ss_hot, over the 0.7
 of the plan, which signoff/pending lists (datasheet, section 6.4). The CI
 run took 47 min 54 s on 8 cores and 317 minutes of CPU time, over the 30
-minutes aimed at, which signoff/pending also lists.
+minutes aimed at, which signoff/pending also lists. A second clean-clone
+run, at commit e2ce088 (documents, open items and the core bench's line
+resistors), took 47 min 2 s and 305 minutes with the same figures, with
+the gatetuned and jitter benches running beside it for its first half hour.
 
 ## 4. Set-up
 
