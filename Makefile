@@ -54,7 +54,7 @@ signoff: extract model
 # Every layout/todiv_BLOCK.tcl draws one block. Magic runs in a fresh folder
 # for each, because it loads a stale .mag of a cell's name in place of the
 # cell that the script draws.
-DRAWN := $(patsubst layout/%.tcl,%,$(filter-out layout/extract.tcl,$(wildcard layout/todiv_*.tcl)))
+DRAWN := $(basename $(notdir $(wildcard layout/todiv_*.tcl)))
 
 layout:
 	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set" >&2; exit 1; }

@@ -48,8 +48,10 @@ if {[catch {
     set lines [split [read $file] "\n"]
     close $file
     set out {}
+    # Only transistors are rewritten. Another merged device is an error,
+    # because its terminals and sizes take another form.
     foreach line $lines {
-        if {![regexp {^(X\S+(?: \S+){5}) (.*) M=(\d+)$} $line -> head values copies]} {
+        if {![regexp {^(X\S+(?: \S+){4} \S+_[np]fet_\S+) (.*) M=(\d+)$} $line -> head values copies]} {
             if {[regexp { M=} $line]} { error "unexpected merged device: $line" }
             lappend out $line
             continue
