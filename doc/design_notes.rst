@@ -1712,7 +1712,8 @@ were the input buffer's 1.5 mA tail and the bias block's 390 uA.
 
 Each attempt below was a copy of spice/todiv_inbuf.spice or
 spice/todiv_bias.spice in a scratch configuration under build/, run on the
-schematics of both blocks with the drawn core. The clock is the fundamental
+schematics of both blocks with the drawn core, in the tree of commit
+0e1594a. The clock is the fundamental
 per side at the clock-pair gates at 2.6 GHz from a 400 mV p-p input, taken
 as python/todiv/blocks.py's clock_wave takes it. None of the copies is kept.
 
@@ -1810,7 +1811,51 @@ generators (layout/todiv_inbuf.tcl, todiv_outbuf.tcl, todiv_bias.tcl and
 todiv_dual.tcl beside the core's), and each has a configuration of its own
 with one row on the block alone (signoff/todiv_inbuf.toml and so on).
 `make extract` writes each block's netlist in the form the core's takes,
-and the whole IP simulates all five from those netlists.
+and the whole IP simulates all five from those netlists. The figures of
+the failures below come from each block's own configuration and from
+scratch copies of signoff/todiv.toml, run on the drawings of the time,
+which were replaced by those of commits 0d469c2 (bias block, output
+buffer), 76e783e (input buffer) and 147d877 (4/5 stage).
+
+**Failure, the output buffer's loads.** The kit's poly resistor generators
+come in fixed widths (0.35 to 5.73 um), and the loads are 2 um wide. The
+stage's output loads are 8 um wide, which the generator clamps to 5.73 um.
+
+**Fix.** The 1.41 um generator draws 2 um once its w and wmax are set to
+2, and the stage's loads are drawn with wmax set to 8. Magic extracts both
+at their schematic sizes.
+
+**Failure, the stage's operating point.** The whole IP with the first
+drawn stage stopped on a singular matrix.
+
+**Cause.** The harness's seeded noise sources and the benches' probes reach
+inner nets of the stage (map, ap, rst and others), which had no names in
+the extraction and so floated in the deck.
+
+**Fix.** Every inner net of the stage that a bench reaches is labelled in
+the top cell, and so is every named inner net of the bias block and of the
+input buffer.
+
+**Failure, the stability bench on the drawn bias block.** The bench breaks
+each loop at the gate of XMckout, XMbinout and XMtail, names that an
+extraction does not keep.
+
+**Fix.** In an extraction the bench takes the device whose gate is on the
+loop's net (clockgate, bingate, vbn) and whose drain or source is on its
+output (vck, vbin, tailreplica), and fails where none or more than one
+matches. The bias block labels those nets.
+
+**Failure, DRC of the narrowed input pair.** Narrowing the pair's metal 2
+tracks to 0.14 um left via1 without its metal 2 enclosure (62 errors in
+KLayout's deck, 732 in Magic's rules).
+
+**Fix.** The via procedure draws its own 0.32 by 0.26 um metal 2 pad.
+
+**Failure, the output buffer's bench.** A 12 ns run read 679 mV at ss_cold
+against 675 mV at 30 ns, because the next stage's 1 pF input coupling was
+still settling.
+
+**Fix.** The bench runs 20 ns, which reads 676 mV.
 
 **Failure, the output buffer's pair halves.** Each side of the buffer's
 pair has 6 fingers in two halves of 3, and with an odd finger count each
@@ -1987,7 +2032,8 @@ small_input 628 mV. model_agreement read 6.54%. Every block's own
 configuration ended SIGNOFF PASS, and the three planted faults of the whole
 IP were caught.
 
-Two planted faults of the whole IP changed with the drawing. A patch of a
+Two planted faults of the whole IP changed with the drawing. The stage's
+patch no longer applied once its move path was resized, and a patch of a
 drawn block's schematic alone makes signoff refuse the block's extraction,
 so the row fails without the fault being simulated. The stage's fault (the
 request's exclusive OR on bit b) now patches both views. The bias fault
