@@ -182,13 +182,13 @@ figures: extract
 
 # Divide-by-4/5 mode at tt: the dual bench and the quadrature bench with the
 # stage on over the 30 mismatch samples, the stage's load on the I pair with
-# den high and low, and the counter's delay window at three corners
+# den high and low, and the counter's delay window at every corner
 dual-figures: extract
 	$(SIGNOFF) sim $(CONFIG) dual --corner tt --samples 30
 	$(SIGNOFF) sim $(CONFIG) quaddual --corner tt --samples 30
 	$(SIGNOFF) sim $(CONFIG) dualcap --corner tt --samples 0 --at den=1
 	$(SIGNOFF) sim $(CONFIG) dualcap --corner tt --samples 0 --at den=0
-	for corner in tt ss_cold ff_hot; do \
+	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) mctiming --corner $$corner --samples 0 || exit 1; \
 	done
 

@@ -149,7 +149,8 @@ such file and reports the row as an error, so it stands in signoff/pending
 (section 11). outd's swing is the smallest over every judged period of the
 modulus bench, which fails a run where any period differs from its command.
 The band bench chose code 4 at tt, 7 at ss_cold and ss_hot and 2 at ff_cold
-and ff_hot.
+and ff_hot with 400 mV. With 200 mV it took code 6 at ss_hot, where code 7
+fails (section 5.1).
 
 5. Band codes
 =============
@@ -179,7 +180,8 @@ Code  tt    ss_cold  ss_hot  ff_cold  ff_hot
 7     1166  971      937     1462     1333
 ====  ====  =======  ======  =======  ======
 
-The band search of the CI run chose the codes below.
+The band search of the CI run chose the codes below with 400 mV (with
+200 mV, code 6 at ss_hot, section 5.1).
 
 =======  ====  ======================
 Corner   Code  Quiet frequency (MHz)
@@ -210,6 +212,16 @@ differ from a run of today's benches by the scatter of the noise draw
 
 .. include:: code_table.rst
 
+These tables predate the power cut and the drawing of the other blocks,
+and they no longer hold in full. With 200 mV at ss_hot code 7 now fails: on
+the IP as it stands, with every block extracted, it divided 2.60 GHz but
+not 2.30 or 2.45 GHz within the 52.2 ns runs (division ratios 3.40 and 3.62
+in place of 4), where the 200 mV table gives it a wake of 11.4 ns. Code 6
+divided all three inputs there, with a swing of 649 mV and a wake of
+12.7 ns (band bench, ``signoff sim signoff/todiv.toml band --corner ss_hot
+--samples 0 --at vin_pp=0.2`` at commit 706f75a). No other entry of the
+tables was run again.
+
 At 400 mV codes 2 to 5 divide all three inputs at every corner, and at
 200 mV codes 1 and 2 do. Code 2 therefore serves every corner at both
 amplitudes, with a worst wake of 10.5 ns (ss_cold, 400 mV) and a smallest
@@ -234,14 +246,15 @@ reference.
 4. Take the code whose count is nearest 925 MHz times the gate, as a
    ratio.
 5. Start the VCO and lock the synthesizer at both ends of the band. If
-   either end fails, take the next nearest code, which lies on the other
-   side of 925 MHz.
+   either end fails, take the next nearest code. That is usually the
+   code on the other side of 925 MHz. At ss_hot, where code 7 free-runs
+   below 925 MHz, it is code 6.
 
 The figures below come from ``make codes`` at commit 2f235cd, before the
-power cut and the drawing of the other blocks, and were not run again. In
-the CI run the band bench picked code 4 at tt, 7 at ss_cold, 7 at ss_hot
-(6 with 200 mV) and 2 at both ff corners, and each divided all three
-inputs.
+power cut and the drawing of the other blocks, and were not run again,
+except code 7 at ss_hot with 200 mV (above). In the CI run the band
+search's first choice, the code that steps 2 to 4 pick, was 4 at tt, 7 at
+ss_cold and ss_hot and 2 at both ff corners.
 
 The quiet sweep of the bench counted code 0 from 13 ns after pd release and
 every other code from 3 ns after its step, so the waits above leave margin.
@@ -262,17 +275,24 @@ ff_cold  1     921    -0.5%   11.1 / 10.9%   7.8 ns        9.1 ns
 ff_hot   2     929    +0.4%   9.7 / 9.5%     8.7 ns        9.1 ns
 =======  ====  =====  ======  =============  ============  ============
 
+At ss_hot with 200 mV code 7 now fails 2.30 and 2.45 GHz, so the 11.4 ns
+of its row no longer holds (above).
+
 The code step near 925 MHz is 5.2 to 11.1% of the quiet frequency, so the
 picked code can lie up to about 5.5% from the target, and at the five
-corners it lies within 2.7%. The picked code divides all three inputs at
-both amplitudes at every corner, so step 5 was never needed, and every
-corner has codes that divide the whole band at 200 mV. The picks are the
-codes of the band search in the CI run, and in the CI run at 35e283f,
-before the noise injection changed, their worst figures were the same
-(676 mV and 10.4 ns at ss_cold). The code picked at either
-temperature of a process also divides the whole band at the other
-temperature at both amplitudes (codes 6 and 7 at ss, 1 and 2 at ff), so it
-need not be picked again as the die warms or cools between these corners.
+corners it lies within 2.7%. With 400 mV the picked code divides all three
+inputs at every corner, in these tables and in the CI run. With 200 mV at
+ss_hot the picked code 7 does not divide the whole band, and step 5 takes
+code 6, as in the CI run. Every corner has a code that divides the whole
+band at 200 mV (small_input in the CI run). The picks of the table above
+were the codes of the band search in the CI run at 35e283f, before the
+noise injection changed, with the same worst figures (676 mV and 10.4 ns at
+ss_cold). With 400 mV the code picked at either temperature of a process
+also divides the whole band at the other temperature (codes 6 and 7 at ss
+and 1 and 2 at ff in the tables above, code 7 at ss and code 2 at ff in the
+CI run), so it need not be picked again as the die warms or cools between
+these corners. With 200 mV it does not hold at ss, because code 7, the pick
+at ss_cold, fails at ss_hot.
 
 The procedure does not hold everywhere with the margin above. At ff_hot
 with 200 mV, code 2 at 929 MHz divides and code 3 at 1017 MHz fails 2.30
@@ -321,26 +341,46 @@ balanced operating point), plus the route to the stage.
 mc is sampled at the rising edge of outd. Its level at a rising edge sets
 the length of the period that this edge starts: high gives 5T, low gives
 4T. The next stage changes mc after a rising edge of outd, and that change
-sets the next period. The table below gives the delays from the crossing
-of outd to the change of mc at the pin with which every period divided as
-commanded, at 2.60 GHz (mctiming bench, ``make dual-figures`` at commit
-75868a9), from runs at the delays 0.05, 0.2, 0.6, 1.0, 1.2, 1.3 and 1.4 ns.
+sets the next period. The mctiming bench runs the whole IP with every block
+extracted at 2.60 GHz from pd release with den high and a 400 mV p-p input,
+on the band search's code, under the modulus bench's pulse-swallow counter:
+a comparator on outd clocks a state machine whose own delay is set to 0.05,
+0.2, 0.6, 1.0, 1.2, 1.3 and 1.4 ns in turn, and a driver sets mc through 1
+kohm. Every period from 30 ns after pd release is judged against its
+command. The delay in the table is the state machine's own, after the
+comparator switches. mc crosses half the supply at the pin 0.10 to 0.12 ns
+later than that delay after the zero crossing of outd, through the
+comparator's 50 mV threshold and 50 ps, and the driver's 50 ps edge into
+the pin's 1 kohm. The table gives the delays with which every period
+divided as commanded and those with which some did not, and, from the same
+runs, how long before the next rising edge of a 4T period (1.54 ns at 2.60
+GHz) mc reached the pin, at the latest in the run, with the last delay that
+divided and with the first that failed (``signoff sim signoff/todiv.toml
+mctiming --corner C --samples 0`` at commit 706f75a, at each corner C).
 
-=======  ====  ======================  ==================
-Corner   Code  Delays that divided     Delays that failed
-=======  ====  ======================  ==================
-tt       3     0.05 to 1.2             1.3, 1.4
-ss_cold  6     0.05 to 1.2             1.3, 1.4
-ff_hot   2     0.05 to 1.3             1.4
-=======  ====  ======================  ==================
+=======  ====  ============  ============  ===============  ===============
+Corner   Code  Delays that   Delays that   mc before edge,  mc before edge,
+               divided (ns)  failed (ns)   last divided     first failed
+=======  ====  ============  ============  ===============  ===============
+tt       4     0.05 to 1.0   1.2 to 1.4    0.428 ns         0.228 ns
+ss_cold  7     0.05 to 0.6   1.0 to 1.4    0.818 ns         0.421 ns
+ss_hot   7     0.05 to 0.6   1.0 to 1.4    0.818 ns         0.419 ns
+ff_cold  2     0.05 to 1.0   1.2 to 1.4    0.434 ns         0.236 ns
+ff_hot   2     0.05 to 1.0   1.2 to 1.4    0.433 ns         0.235 ns
+=======  ====  ============  ============  ===============  ===============
 
-The comparator and the driver add about 85 ps to each delay, so a delay of
-1.2 ns changes mc about 0.25 ns before the next rising edge of a 4T period
-at 2.60 GHz, and 1.3 ns about 0.15 ns before it. mc must therefore be set
-up 0.15 to 0.25 ns before the rising edge of outd at tt and ss_cold, and
-0.05 to 0.15 ns at ff_hot. The shortest delay tried changes mc about
-0.14 ns after the edge and still sets the next period, so the hold time is
-under 0.14 ns.
+In every run that failed, a 5T request that followed a 4T period gave a 4T
+period, two such periods a run. With 1.4 ns at ss_cold and ss_hot a 4T
+request after a 5T period also gave a 5T period. The setup time of mc at
+the pin therefore lies between the last two columns at each corner: more
+than 0.41 ns at ss, with 0.82 ns enough, and more than 0.22 ns at tt and
+ff, with 0.44 ns enough. Only the seven delays were tried, which sets how
+wide these bounds are. The window is narrowest at ss, where the stage moves
+its selection latest (section 6.4). A counter whose state machine sets mc
+within 0.6 ns of the comparator, at most 0.72 ns after outd's crossing at
+the pin, divided at all five corners. The shortest delay tried changed mc
+at the pin 0.145 to 0.170 ns after outd's crossing and still set the next
+period at every corner, so the hold time is shorter than that.
 
 6.3. Start
 ----------

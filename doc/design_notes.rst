@@ -1690,13 +1690,11 @@ high and 5.7 fF with den low, under the budget of 20 fF.
 
 The mctiming bench ran the modulus bench's counter at 2.60 GHz from pd
 release with its state machine's delay set to 0.05, 0.2, 0.6, 1.0, 1.2, 1.3
-and 1.4 ns, and judged every period from 30 ns. The comparator adds 50 ps
-and the driver's edge about 40 ps to each delay. Every delay up to 1.2 ns
-divided at tt and ss_cold, and up to 1.3 ns at ff_hot. 1.3 ns failed at tt
-and ss_cold and 1.4 ns at every corner, with two wrong periods each. At
-2.60 GHz a 4T period lasts 1.54 ns, so mc must settle about 0.25 ns before
-the rising edge of outd, and a change 0.14 ns after the edge (the shortest
-delay tried) still sets the next period.
+and 1.4 ns, and judged every period from 30 ns, with the stage on its
+schematic, before it was drawn. Every delay up to 1.2 ns divided at tt and
+ss_cold, and up to 1.3 ns at ff_hot. 1.3 ns failed at tt and ss_cold and
+1.4 ns at every corner, with two wrong periods each. This window does not
+hold for the drawn stage (section 23.5).
 
 23. Power cut and drawn blocks
 ==============================
@@ -2041,3 +2039,61 @@ that sized XMpvbn as its tail cannot be drawn in the PMOS mirror array, so
 it is kept in tests/faults/tried/, and a fault that wires XMvbnoff's gate
 to band2 in both views, which holds vbn near ground while the IP runs,
 took its place.
+
+23.5. Timing of mc and the band pick on the drawn IP
+----------------------------------------------------
+
+Two statements of the datasheet came from runs made before the 4/5 stage
+was drawn or before the power cut, and did not hold for the IP with every
+block extracted. Both were run again at commit 706f75a with every block
+extracted, and the datasheet now gives those runs.
+
+**Failure, the timing of mc.** The datasheet gave a window for the
+counter's delay after outd rises, up to 1.2 ns at tt and ss_cold and
+1.3 ns at ff_hot, from the mctiming bench with the stage on its schematic
+(section 22.3). On the drawn stage a counter that changed mc at the pin
+about 1.1 ns after outd's crossing lost 5T requests at ss_cold.
+
+**Cause.** The mctiming bench had not been run on the drawn stage, which
+moves its selection later than its schematic (0.744 T against 0.518 T at
+ss_cold, section 23.2). Its window shrank most at ss, where the move is
+latest.
+
+**Fix.** ``signoff sim signoff/todiv.toml mctiming --corner C --samples 0``
+ran at all five corners, and ``make dual-figures`` now runs it at all five.
+Each corner's simulations took 2 min 7 s to 2 min 21 s of wall time, with
+at most two corners and one band run side by side on 8 cores. Delays up to
+0.6 ns divided at ss_cold and ss_hot (code 7), and up to 1.0 ns at tt (code
+4) and at ff_cold and ff_hot (code 2). 1.0 ns failed at ss and 1.2 ns at
+the other corners, and every delay above those failed too. In each failing
+run two 5T requests that followed a 4T period gave 4T periods, and with 1.4
+ns at ss one 4T request after a 5T period also gave 5T. mc crossed half the
+supply at the pin 0.095 to 0.120 ns after the delay, counted from the zero
+crossing of outd, read from the runs' saved waveforms. The datasheet
+(section 6.2) gives the window and the setup bounds at the pin. The comment
+of benches/mctiming.py, which counted the delay from the comparator to the
+pin, now counts it as the state machine's own delay after the comparator.
+
+**Failure, the band pick with 200 mV.** The datasheet said that the code
+that the procedure picks divides all three inputs at both amplitudes at
+every corner, so that its step 5 was never needed, and that the code picked
+at either temperature of a process divides the band at the other at both
+amplitudes. Both came from ``make codes`` at commit 2f235cd. In the CI run
+at 65ea9e4 the band search took code 6 at ss_hot with 200 mV.
+
+**Cause.** The codes bench had not been run since the power cut, which
+halved the input buffer's tail, and the drawing of the other blocks. At
+ss_hot code 7, the procedure's pick at 894.9 MHz quiet, divided 2.60 GHz
+but not 2.30 or 2.45 GHz with 200 mV within the 52.2 ns runs (division
+ratios 3.40 and 3.62), while code 6 at 848.6 MHz divided all three with
+649 mV and 12.7 ns (``signoff sim signoff/todiv.toml band --corner ss_hot
+--samples 0 --at vin_pp=0.2``). In both failing runs the output ran near
+677 MHz, so a 200 mV input no longer pulls code 7's ring down to a quarter
+of 2.30 or 2.45 GHz there. How the buffer's cut and the extractions split
+this was not analysed. Code 7 is also the pick at ss_cold.
+
+**Fix.** The datasheet (section 5.1) now says that with 200 mV at ss_hot
+code 7 fails and step 5 takes code 6, narrows the temperature statement
+to 400 mV, and marks beside the code tables that code 7 at ss_hot with
+200 mV now fails. The codes bench was not run again, so the other entries
+of those tables still come from 2f235cd.

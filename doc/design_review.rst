@@ -356,10 +356,10 @@ design notes, section 22.
 6. Review of the power cut and the drawn blocks
 ===============================================
 
-The failures below were met while the power was cut and the input buffer,
-output buffer, bias block and 4/5 stage were drawn, and each changed a
-circuit. The figures are those of the runs named in the design notes,
-section 23.
+B1 to B3 were met while the power was cut and the input buffer, output
+buffer, bias block and 4/5 stage were drawn, and each changed a circuit. B4
+was met on the drawn IP and changed the datasheet. The figures are those of
+the runs named in the design notes, section 23.
 
 .. list-table::
    :header-rows: 1
@@ -403,3 +403,10 @@ section 23.
        signoff/pending.
      - dual_corners; move_t and clear_t of the modulus bench; dual_move
        in signoff/pending
+   * - B4
+     - The datasheet's mc window and band pick predated the drawing and
+       power cut, and fail on the drawn IP.
+     - Moderate
+     - mctiming rerun at five corners, band at ss_hot with 200 mV;
+       datasheet 5.1 and 6.2 rewritten.
+     - mctiming; band

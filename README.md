@@ -259,7 +259,7 @@ doc/design_notes.rst.
 | `make crossed` | benches/crossed.toml: typical, band, powerdown and stability at four crossed corners (ss with low passives, ff at 1.62 V with high passives, supply against temperature) |
 | `make noise` | the latch .noise run at tt, ss_hot and ff_cold |
 | `make figures` | the gatetuned, inputcap, blockpower and jitter benches at tt |
-| `make dual-figures` | the dual and quaddual benches over 30 mismatch samples at tt, dualcap with den high and low, and mctiming at tt, ss_cold and ff_hot |
+| `make dual-figures` | the dual and quaddual benches over 30 mismatch samples at tt, dualcap with den high and low, and mctiming at the five corners |
 | `make model-corners` | the model bench at the five corners, and doc/model_windows.rst from its records (generated) |
 | `make codes` | the codes bench at the five corners, and doc/code_table.rst from its records (generated) |
 | `make curves` | doc/curves/*.png from named runs (generated; installs matplotlib in a venv of its own) |
