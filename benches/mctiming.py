@@ -20,10 +20,9 @@ GHZ      = 2.60
 JUDGE_NS = 30.0
 RUN_NS   = 52.2
 
-# The counter's own delay after its comparator switches, in ns. mc crosses
-# half the supply at the pin 0.10 to 0.12 ns later than this after the zero
-# crossing of outd: the comparator's 50 mV threshold and 50 ps, and the
-# driver's 50 ps edge into the pin's 1 kohm.
+# The counter's own delay after its comparator switches, in ns. The
+# comparator's 50 mV threshold and 50 ps, and the driver's 50 ps edge into
+# the pin's 1 kohm, come on top of it at the pin.
 DELAYS_NS = (0.05, 0.2, 0.6, 1.0, 1.2, 1.3, 1.4)
 WORKERS   = 4
 

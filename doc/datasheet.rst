@@ -149,8 +149,7 @@ such file and reports the row as an error, so it stands in signoff/pending
 (section 11). outd's swing is the smallest over every judged period of the
 modulus bench, which fails a run where any period differs from its command.
 The band bench chose code 4 at tt, 7 at ss_cold and ss_hot and 2 at ff_cold
-and ff_hot with 400 mV. With 200 mV it took code 6 at ss_hot, where code 7
-fails (section 5.1).
+and ff_hot with 400 mV (section 5).
 
 5. Band codes
 =============
@@ -348,8 +347,8 @@ a comparator on outd clocks a state machine whose own delay is set to 0.05,
 0.2, 0.6, 1.0, 1.2, 1.3 and 1.4 ns in turn, and a driver sets mc through 1
 kohm. Every period from 30 ns after pd release is judged against its
 command. The delay in the table is the state machine's own, after the
-comparator switches. mc crosses half the supply at the pin 0.10 to 0.12 ns
-later than that delay after the zero crossing of outd, through the
+comparator switches. mc crosses half the supply at the pin 0.095 to 0.120
+ns later than that delay after the zero crossing of outd, through the
 comparator's 50 mV threshold and 50 ps, and the driver's 50 ps edge into
 the pin's 1 kohm. The table gives the delays with which every period
 divided as commanded and those with which some did not, and, from the same
